@@ -5,12 +5,11 @@ CELLS := bootstrap_switch ota mdac_cap comparator bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists test test-scripts check signoff pending converter characterise
+.PHONY: all build netlists layout test test-scripts check signoff pending characterise converter
 
-# Calibrate and convert eight DC levels at tt, then print the codes
+# Calibrate and convert three DC levels at tt, printing each code as it arrives
 all: build
-	signoff sim benches/long_runs.toml dc_transfer --corner tt
-	@cat build/signoff/donacyc_long.sim.dc_transfer/spec/dc_transfer/tt/post.log
+	tclsh scripts/demo.tcl
 
 # Block checks that no row covers: comparator delay, switch tracking, OTA gain, at every corner
 characterise: build
@@ -20,13 +19,17 @@ characterise: build
 	  done; \
 	done
 
-# Every whole-converter bench in full at tt, one after another (several hours)
+# Every whole-converter bench in full, outside CI: the converter at every corner, sine at tt and
+# the ten mismatch samples of alpha, side by side (hours)
 converter: build
-	@for bench in dc_transfer sine alpha wake power; do \
-	  signoff sim benches/long_runs.toml $$bench --corner tt --samples 0; \
-	done
+	@for corner in tt ss_hot ss_cold ff_hot; do \
+	  signoff sim benches/long_runs.toml converter --corner $$corner --out build/signoff/long_converter_$$corner & \
+	done; \
+	signoff sim benches/long_runs.toml sine --corner tt --out build/signoff/long_sine & \
+	signoff sim benches/long_runs.toml alpha --corner tt --out build/signoff/long_alpha & \
+	wait
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -54,10 +57,23 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
 	rm -f build/netlist/$*.raw.spice
 
+# Draw each cell with its Magic script; the device generators' cells stay in memory
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := ota mdac_cap
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout/$*
+	rm -f build/layout/$*/$*.gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	@grep "DRC errors in Magic" build/layout/$*/magic.log
+	klayout -zz -r layout/extblock.py -rd source=build/layout/$*/$*.gds -rd target=$@
+
 # Logic: cosim build, Icarus tests and the Yosys cell count
 LOGIC_RTL := rtl/donacyc_pkg.sv rtl/donacyc_multiplier.sv rtl/donacyc_coefficients.sv \
              rtl/donacyc_sequencer.sv rtl/donacyc_engine.sv rtl/donacyc_logic.sv
-LOGIC_TESTS := donacyc_reset_tb donacyc_logic_tb donacyc_cosim_tb
+LOGIC_TESTS := donacyc_reset_tb donacyc_logic_tb donacyc_iteration_tb donacyc_cosim_tb
 
 .PHONY: rtl test-logic synth
 

@@ -1,4 +1,4 @@
-Donacyc alpha against the residue
+Donacyc converter: calibration alone
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -6,8 +6,7 @@ Donacyc alpha against the residue
 .include converter.inc
 .param vdd=1.2
 * xtrtol keeps the usual truncation tolerance that ngspice would cut to 1 for the d_cosim and
-* bridge devices. Looser settings (reltol 1e-3) stopped with "timestep too small" or let the
-* kit latches lose their state.
+* bridge devices.
 .option reltol=1e-4 method=gear
 
 * input idle at mid-scale; the calibration samples VCAL
@@ -17,13 +16,16 @@ rinp inp_s vinp 50
 rinn inn_s vinn 50
 
 * converter awake throughout
-vpd pd_s 0 0
-rpd pd_s pd 50
+rpd low_s pd 50
 
+* the run ends after the commit has been logged, half a cycle after it
 .control
-save v(xcore.outp) v(xcore.outn)
+save v(xadc.xcore.outp) v(xadc.xcore.outn) v(since_commit) v(cal_err)
 set xtrtol=7
-tran 10n 49u uic
-wrdata vout.dat v(xcore.outp)-v(xcore.outn)
+stop when v(since_commit) > 0.2
+stop when v(cal_err) > 0.6
+tran 10n 70u uic
+rusage all
+wrdata vout.dat v(xadc.xcore.outp)-v(xadc.xcore.outn)
 .endc
 .end

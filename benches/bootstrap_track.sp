@@ -118,26 +118,170 @@ else
   echo only $&found of $&count samples measured
 end
 
-* largest voltage between the terminals of any device in the switch
-let pairs = vector(16)
-let pairs[0] = vecmax(abs(v(xsw.gate) - v(in)))
-let pairs[1] = vecmax(abs(v(xsw.gate) - v(out)))
-let pairs[2] = vecmax(abs(v(xsw.gate) - v(avdd)))
-let pairs[3] = vecmax(abs(v(xsw.gate) - v(xsw.discharge)))
-let pairs[4] = vecmax(abs(v(xsw.gate) - v(xsw.top)))
-let pairs[5] = vecmax(abs(v(xsw.gate) - v(xsw.bottom)))
-let pairs[6] = vecmax(abs(v(xsw.gate) - v(xsw.ctrl)))
-let pairs[7] = vecmax(abs(v(xsw.top) - v(avdd)))
-let pairs[8] = vecmax(abs(v(xsw.top) - v(xsw.ctrl)))
-let pairs[9] = vecmax(abs(v(xsw.ctrl) - v(xsw.bottom)))
-let pairs[10] = vecmax(abs(v(xsw.bottom) - v(in)))
-let pairs[11] = vecmax(abs(v(xsw.discharge)))
-let pairs[12] = vecmax(abs(v(en) - v(xsw.ctrl)))
-let pairs[13] = vecmax(abs(v(en) - v(xsw.bottom)))
-let pairs[14] = vecmax(abs(v(enb) - v(xsw.bottom)))
-let pairs[15] = vecmax(abs(v(enb) - v(xsw.discharge)))
-let stress_v = vecmax(pairs)
-print stress_v
+* Largest gate-oxide and drain-source voltage of each device in the switch. Source and drain
+* swap roles with the signal, so the gate figure is the larger of gate-source and gate-drain.
+let vgs_max_v = 0
+let vds_max_v = 0
+set vgs_name = none
+set vds_name = none
+let gate_ms = vecmax(abs(v(xsw.gate) - v(in)))
+let gate_drain_ms = vecmax(abs(v(xsw.gate) - v(out)))
+let gate_ms = gate_ms + (gate_drain_ms - gate_ms) * (gate_drain_ms gt gate_ms)
+let drain_ms = vecmax(abs(v(out) - v(in)))
+echo "ms gate $&gate_ms V drain $&drain_ms V"
+if gate_ms gt vgs_max_v
+  let vgs_max_v = gate_ms
+  set vgs_name = ms
+end
+if drain_ms gt vds_max_v
+  let vds_max_v = drain_ms
+  set vds_name = ms
+end
+let gate_mn1 = vecmax(abs(v(enb) - 0))
+let gate_drain_mn1 = vecmax(abs(v(enb) - v(xsw.bottom)))
+let gate_mn1 = gate_mn1 + (gate_drain_mn1 - gate_mn1) * (gate_drain_mn1 gt gate_mn1)
+let drain_mn1 = vecmax(abs(v(xsw.bottom) - 0))
+echo "mn1 gate $&gate_mn1 V drain $&drain_mn1 V"
+if gate_mn1 gt vgs_max_v
+  let vgs_max_v = gate_mn1
+  set vgs_name = mn1
+end
+if drain_mn1 gt vds_max_v
+  let vds_max_v = drain_mn1
+  set vds_name = mn1
+end
+let gate_mp1 = vecmax(abs(v(xsw.gate) - v(xsw.top)))
+let gate_drain_mp1 = vecmax(abs(v(xsw.gate) - v(avdd)))
+let gate_mp1 = gate_mp1 + (gate_drain_mp1 - gate_mp1) * (gate_drain_mp1 gt gate_mp1)
+let drain_mp1 = vecmax(abs(v(avdd) - v(xsw.top)))
+echo "mp1 gate $&gate_mp1 V drain $&drain_mp1 V"
+if gate_mp1 gt vgs_max_v
+  let vgs_max_v = gate_mp1
+  set vgs_name = mp1
+end
+if drain_mp1 gt vds_max_v
+  let vds_max_v = drain_mp1
+  set vds_name = mp1
+end
+let gate_mp2 = vecmax(abs(v(xsw.ctrl) - v(xsw.top)))
+let gate_drain_mp2 = vecmax(abs(v(xsw.ctrl) - v(xsw.gate)))
+let gate_mp2 = gate_mp2 + (gate_drain_mp2 - gate_mp2) * (gate_drain_mp2 gt gate_mp2)
+let drain_mp2 = vecmax(abs(v(xsw.gate) - v(xsw.top)))
+echo "mp2 gate $&gate_mp2 V drain $&drain_mp2 V"
+if gate_mp2 gt vgs_max_v
+  let vgs_max_v = gate_mp2
+  set vgs_name = mp2
+end
+if drain_mp2 gt vds_max_v
+  let vds_max_v = drain_mp2
+  set vds_name = mp2
+end
+let gate_mn5 = vecmax(abs(v(xsw.gate) - v(in)))
+let gate_drain_mn5 = vecmax(abs(v(xsw.gate) - v(xsw.bottom)))
+let gate_mn5 = gate_mn5 + (gate_drain_mn5 - gate_mn5) * (gate_drain_mn5 gt gate_mn5)
+let drain_mn5 = vecmax(abs(v(xsw.bottom) - v(in)))
+echo "mn5 gate $&gate_mn5 V drain $&drain_mn5 V"
+if gate_mn5 gt vgs_max_v
+  let vgs_max_v = gate_mn5
+  set vgs_name = mn5
+end
+if drain_mn5 gt vds_max_v
+  let vds_max_v = drain_mn5
+  set vds_name = mn5
+end
+let gate_mn8 = vecmax(abs(v(en) - v(in)))
+let gate_drain_mn8 = vecmax(abs(v(en) - v(xsw.bottom)))
+let gate_mn8 = gate_mn8 + (gate_drain_mn8 - gate_mn8) * (gate_drain_mn8 gt gate_mn8)
+let drain_mn8 = vecmax(abs(v(xsw.bottom) - v(in)))
+echo "mn8 gate $&gate_mn8 V drain $&drain_mn8 V"
+if gate_mn8 gt vgs_max_v
+  let vgs_max_v = gate_mn8
+  set vgs_name = mn8
+end
+if drain_mn8 gt vds_max_v
+  let vds_max_v = drain_mn8
+  set vds_name = mn8
+end
+let gate_mp3 = vecmax(abs(v(en) - v(avdd)))
+let gate_drain_mp3 = vecmax(abs(v(en) - v(xsw.ctrl)))
+let gate_mp3 = gate_mp3 + (gate_drain_mp3 - gate_mp3) * (gate_drain_mp3 gt gate_mp3)
+let drain_mp3 = vecmax(abs(v(xsw.ctrl) - v(avdd)))
+echo "mp3 gate $&gate_mp3 V drain $&drain_mp3 V"
+if gate_mp3 gt vgs_max_v
+  let vgs_max_v = gate_mp3
+  set vgs_name = mp3
+end
+if drain_mp3 gt vds_max_v
+  let vds_max_v = drain_mp3
+  set vds_name = mp3
+end
+let gate_mn6 = vecmax(abs(v(en) - v(xsw.bottom)))
+let gate_drain_mn6 = vecmax(abs(v(en) - v(xsw.ctrl)))
+let gate_mn6 = gate_mn6 + (gate_drain_mn6 - gate_mn6) * (gate_drain_mn6 gt gate_mn6)
+let drain_mn6 = vecmax(abs(v(xsw.ctrl) - v(xsw.bottom)))
+echo "mn6 gate $&gate_mn6 V drain $&drain_mn6 V"
+if gate_mn6 gt vgs_max_v
+  let vgs_max_v = gate_mn6
+  set vgs_name = mn6
+end
+if drain_mn6 gt vds_max_v
+  let vds_max_v = drain_mn6
+  set vds_name = mn6
+end
+let gate_mn7 = vecmax(abs(v(xsw.gate) - v(xsw.bottom)))
+let gate_drain_mn7 = vecmax(abs(v(xsw.gate) - v(xsw.ctrl)))
+let gate_mn7 = gate_mn7 + (gate_drain_mn7 - gate_mn7) * (gate_drain_mn7 gt gate_mn7)
+let drain_mn7 = vecmax(abs(v(xsw.ctrl) - v(xsw.bottom)))
+echo "mn7 gate $&gate_mn7 V drain $&drain_mn7 V"
+if gate_mn7 gt vgs_max_v
+  let vgs_max_v = gate_mn7
+  set vgs_name = mn7
+end
+if drain_mn7 gt vds_max_v
+  let vds_max_v = drain_mn7
+  set vds_name = mn7
+end
+let gate_mn3 = vecmax(abs(v(avdd) - v(xsw.discharge)))
+let gate_drain_mn3 = vecmax(abs(v(avdd) - v(xsw.gate)))
+let gate_mn3 = gate_mn3 + (gate_drain_mn3 - gate_mn3) * (gate_drain_mn3 gt gate_mn3)
+let drain_mn3 = vecmax(abs(v(xsw.gate) - v(xsw.discharge)))
+echo "mn3 gate $&gate_mn3 V drain $&drain_mn3 V"
+if gate_mn3 gt vgs_max_v
+  let vgs_max_v = gate_mn3
+  set vgs_name = mn3
+end
+if drain_mn3 gt vds_max_v
+  let vds_max_v = drain_mn3
+  set vds_name = mn3
+end
+let gate_mn2 = vecmax(abs(v(enb) - 0))
+let gate_drain_mn2 = vecmax(abs(v(enb) - v(xsw.discharge)))
+let gate_mn2 = gate_mn2 + (gate_drain_mn2 - gate_mn2) * (gate_drain_mn2 gt gate_mn2)
+let drain_mn2 = vecmax(abs(v(xsw.discharge) - 0))
+echo "mn2 gate $&gate_mn2 V drain $&drain_mn2 V"
+if gate_mn2 gt vgs_max_v
+  let vgs_max_v = gate_mn2
+  set vgs_name = mn2
+end
+if drain_mn2 gt vds_max_v
+  let vds_max_v = drain_mn2
+  set vds_name = mn2
+end
+let gate_mp4 = vecmax(abs(v(enb) - v(avdd)))
+let gate_drain_mp4 = vecmax(abs(v(enb) - v(xsw.discharge)))
+let gate_mp4 = gate_mp4 + (gate_drain_mp4 - gate_mp4) * (gate_drain_mp4 gt gate_mp4)
+let drain_mp4 = vecmax(abs(v(xsw.discharge) - v(avdd)))
+echo "mp4 gate $&gate_mp4 V drain $&drain_mp4 V"
+if gate_mp4 gt vgs_max_v
+  let vgs_max_v = gate_mp4
+  set vgs_name = mp4
+end
+if drain_mp4 gt vds_max_v
+  let vds_max_v = drain_mp4
+  set vds_name = mp4
+end
+echo "largest gate voltage on $vgs_name, drain-source on $vds_name"
+print vgs_max_v vds_max_v
 
 * supply current while EN has been low for 5 us
 let idd_average = 1

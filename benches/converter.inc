@@ -10,13 +10,14 @@
 .include ../spice/mdac.spice
 .include ../spice/sub_adc.spice
 .include ../spice/adc_core.spice
+.include ../spice/donacyc.spice
 
 * Supplies, analog and digital apart. They ramp up in 150 ns from a zero initial state, since a
 * direct operating point of the whole converter does not converge.
 vavdd avdd 0 pwl(0 0 150n {vdd})
 vdvdd dvdd 0 pwl(0 0 150n {vdd})
 
-* references and calibration input from the bench, through 50 ohm
+* references and calibration input, through 50 ohm
 vrefp refp_s 0 pwl(0 0 150n {vdd/2+0.25})
 rrefp refp_s vrefp 50
 vrefn refn_s 0 pwl(0 0 150n {vdd/2-0.25})
@@ -36,19 +37,30 @@ rreset reset_s reset_n 50
 
 * no calibration request, one calibration round
 vlow low_s 0 0
-rlow low_s low 50
+rcal low_s cal 50
+ravg0 low_s cal_avg0 50
+ravg1 low_s cal_avg1 50
+ravg2 low_s cal_avg2 50
 
-* analog core
-xcore avdd 0 dvdd 0 vinp vinn vrefp vrefn vcalp vcaln clk pd
-+ run sample calsel calneg warm force fval clkd h l adc_core
+* the macro, its outputs loaded by 10 fF of wiring each (estimate)
+xadc avdd 0 dvdd 0 vinp vinn vrefp vrefn vcalp vcaln clk reset_n pd cal cal_avg2 cal_avg1 cal_avg0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready cal_err donacyc
+cvalid valid 0 10f
+cready ready 0 10f
+ccalerr cal_err 0 10f
+ccode9 code9 0 10f
+ccode8 code8 0 10f
+ccode7 code7 0 10f
+ccode6 code6 0 10f
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
 
-* logic through d_cosim, bridged at half the supply, which is 0.6 V at tt
-abridge [clkd reset_n pd low low low low h l] [d_clk d_reset_n d_pd d_cal d_avg0 d_avg1 d_avg2 d_h d_l] logic_in
-.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-alogic [d_l d_h d_avg2 d_avg1 d_avg0 d_cal d_pd d_reset_n d_clk]
-+ [d_fval d_force d_warm d_calneg d_calsel d_sample d_run d_cal_err d_ready d_valid
-+ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] donacyc_logic_model
-.model donacyc_logic_model d_cosim simulation="ivlng" delay=1n
-+ sim_args=["$ROOT/build/rtl/donacyc_cosim.vvp"]
-adrive [d_run d_sample d_calsel d_calneg d_warm d_force d_fval] [run sample calsel calneg warm force fval] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+* Time since the commit: 1 V a microsecond on a bench-side capacitor, charged while READY is
+* high. The logic's schedule after a commit is fixed (three warm-up cycles, then 12-cycle
+* conversions), so the DC levels, PD and the end of each run are placed on this time.
+bcommit 0 since_commit i = v(ready) > {vdd/2} ? 1u : 0
+ccommit since_commit 0 1p

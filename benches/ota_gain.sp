@@ -31,15 +31,29 @@ E1 e1 0 vol='(v(xo.o1p)+v(xo.o1n))/2'
 L1 e1 xo.vctl1 1e9
 
 .control
-dc VD -0.01 0.01 0.00002
+* Gain at 0, +-0.25 and +-0.5 V per output side, the differential output at 0, +-0.5 and +-1 V.
+* Each sweep runs outward from zero, since one that starts with the outputs in a rail can leave
+* the common-mode loop of the bench in a false state.
+dc VD 0 0.05 0.00002
 let vod = v(outp) - v(outn)
 let gain_db = db(deriv(vod))
-meas dc vd_low when vod=-0.5
-meas dc vd_high when vod=0.5
+meas dc vd_up250 when vod=0.5
+meas dc vd_up500 when vod=1
 meas dc gain_mid_db find gain_db at=0
-meas dc gain_low_db find gain_db at=vd_low
-meas dc gain_high_db find gain_db at=vd_high
-let swing_db = gain_low_db + (gain_high_db - gain_low_db) * (gain_high_db lt gain_low_db)
+meas dc gain_up250_db find gain_db at=vd_up250
+meas dc gain_up500_db find gain_db at=vd_up500
+set up250 = "$&gain_up250_db"
+
+* Negative side
+dc VD 0 -0.05 -0.00002
+let vod = v(outp) - v(outn)
+let gain_db = db(deriv(vod))
+meas dc vd_down250 when vod=-0.5
+meas dc vd_down500 when vod=-1
+meas dc gain_down250_db find gain_db at=vd_down250
+meas dc gain_down500_db find gain_db at=vd_down500
+let up250 = $up250
+let swing_db = gain_down250_db + (up250 - gain_down250_db) * (up250 lt gain_down250_db)
 echo "gain_swing_db = $&swing_db"
 .endc
 .end

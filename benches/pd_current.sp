@@ -44,7 +44,7 @@ vlow low_s 0 0
 rlow low_s low 50
 
 xcore avdd 0 dvdd 0 vinp vinn vrefp vrefn vcalp vcaln clk pd
-+ low low low low low low low clkd h l adc_core
++ low low low low low low low h l adc_core
 ch h 0 5f
 cl l 0 5f
 

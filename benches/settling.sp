@@ -1,4 +1,4 @@
-Donacyc OTA settling in flip-around feedback
+Donacyc OTA settling in flip-around feedback through the MDAC's own switches
 
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
@@ -8,83 +8,95 @@ Donacyc OTA settling in flip-around feedback
 .include ../build/netlist/ota.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/mdac_cap.spice
+.include ../build/netlist/bootstrap_switch.spice
+.include ../build/netlist/comparator.spice
+.include ../spice/mdac.spice
 .include parts.sp
 .option reltol=1e-4 method=gear
 
-* Timing in ns: reset and CMFB warm-up until 300, step at 450
-.param trst=300n tstep=450n
+* Timing in ns: warm-up and sample cycle until 300, hold (p1) from 302 to 460, flip-around (p2)
+* from 463 to 620. p1e and p2e lead p1 and p2 by 3 ns, as in the phase generator.
+.param tsample=300n tp1=302n tp1end=460n tp2=463n tedge=1n
 
-* Supplies and references
-VAVDD avdd 0 {vdd}
+* Supplies, references and calibration input through 50 ohm
 VDVDD dvdd 0 {vdd}
 VREFP srefp 0 {vdd/2+0.25}
 RREFP srefp vrefp 50
 VREFN srefn 0 {vdd/2-0.25}
 RREFN srefn vrefn 50
+VCALP scalp 0 {vdd/2+0.0625}
+RCALP scalp vcalp 50
+VCALN scaln 0 {vdd/2-0.0625}
+RCALN scaln vcaln 50
 VMID smid 0 {vdd/2}
 RMID smid vmid 50
 
-* Control sources through 50 ohm with 1 ns edges
+* Phase controls through 50 ohm with 1 ns edges
 VPD spd 0 0
 RPD spd pdin 50
-VRST srst 0 pulse({vdd} 0 {trst} 1n 1n 1 2)
+VHI shi 0 {vdd}
+RHI shi hiin 50
+VRST srst 0 pwl(0 {vdd} {tsample} {vdd} {tsample+tedge} 0)
 RRST srst rstin 50
-VCMA scma 0 pulse({vdd} 0 {trst} 1n 1n 1 2)
-RCMA scma cmain 50
-VCMB scmb 0 {vdd}
+VCHO scho 0 pwl(0 0 {tp1} 0 {tp1+tedge} {vdd})
+RCHO scho choin 50
+VCHTCM schtcm 0 pwl(0 {vdd} {tsample-3n} {vdd} {tsample-3n+tedge} 0 {tp2} 0 {tp2+tedge} {vdd})
+RCHTCM schtcm chtcmin 50
+VP1 sp1 0 pwl(0 0 {tp1} 0 {tp1+tedge} {vdd} {tp1end} {vdd} {tp1end+tedge} 0)
+RP1 sp1 p1in 50
+VP1E sp1e 0 pwl(0 {vdd} {tp1end-3n} {vdd} {tp1end-3n+tedge} 0)
+RP1E sp1e p1ein 50
+VCSO scso 0 pwl(0 {vdd} {tp1end} {vdd} {tp1end+tedge} 0)
+RCSO scso csoin 50
+VP2 sp2 0 pwl(0 0 {tp2} 0 {tp2+tedge} {vdd})
+RP2 sp2 p2in 50
+VCMB scmb 0 pwl(0 {vdd} {tsample} {vdd} {tsample+tedge} 0 {tp2} 0 {tp2+tedge} {vdd})
 RCMB scmb cmbin 50
-VSTEP sstep 0 pulse(0 {vdd} {tstep} 1n 1n 1 2)
-RSTEP sstep stepin 50
 
+* One stage: bias, OTA, MDAC and the sub-ADC's two comparators, each control through a kit-cell
+* driver. The stage samples its calibration input on Ch, holds it in p1 and multiplies it by 2
+* in p2 with the DAC switch that SPIN or SZIN closes.
+.subckt stage avdd dvdd calp caln vrefp vrefn pdin hiin rstin choin chtcmin p1in p1ein csoin
++ p2in cmbin spin szin outp outn xtin
 XDPD pdin pd pdb dvdd 0 drv
+XDHI hiin hi lo dvdd 0 drv
 XDRST rstin rst rstb dvdd 0 drv
-XDCMA cmain cma cmab dvdd 0 drv
+XDCAL rstin cals calsb dvdd 0 drv
+XDCHO choin cho chob dvdd 0 drv
+XDCHTCM chtcmin chtcm chtcmb dvdd 0 drv
+XDCHTIN p1in chtin trkb dvdd 0 drv
+XDXTCM p1ein xtcm xtcmb dvdd 0 drv
+XDCSO csoin cso csob dvdd 0 drv
+XDCMA csoin cma cmab dvdd 0 drv
+XDXTIN p2in xtin xtinb dvdd 0 drv
+XDLAT p2in lat latb dvdd 0 drv
 XDCMB cmbin cmb cmbb dvdd 0 drv
-XDSTEP stepin step stepb dvdd 0 drv
+XDSP spin sp spb dvdd 0 drv
+XDSZ szin sz szb dvdd 0 drv
+XB avdd 0 pd pdb vbp vbn vcmi vcmo bias
+XO avdd 0 sumn sump outp outn vbp vbn vcmo pd pdb cma cmab cmb cmbb ota
+XM avdd 0 calp caln calp caln vrefp vrefn vcmi vcmo sump sumn outp outn
++ lo hi cals calsb lo hi cho chob chtcm chtin xtcm xtin cso csob sp spb lo hi sz szb rst rstb
++ mdac
+XHIGH avdd 0 outp outn vrefp vrefn chtin trkb lat high comparator
+XLOW avdd 0 outp outn vrefn vrefp chtin trkb lat low comparator
+.ends
 
-* Bias and OTA
-XBIAS avdd 0 pd pdb vbp vbn vcmi vcmo bias
-XOTA avdd 0 topn topp outp outn vbp vbn vcmo pd pdb cma cmab cmb cmbb ota
-
-* Capacitor pair in flip-around: Cf bottom plates on the outputs, Cs bottom plates on the DAC
-XCAP topp csp cfp topn csn cfn mdac_cap
-XFP cfp outp dvdd 0 dvdd 0 tg
-XFN cfn outn dvdd 0 dvdd 0 tg
-
-* DAC step: Cs bottom plates move from mid-supply to VREFN (P) and VREFP (N)
-XSPA csp vmid stepb step dvdd 0 tg
-XSPB csp vrefn step stepb dvdd 0 tg
-XSNA csn vmid stepb step dvdd 0 tg
-XSNB csn vrefp step stepb dvdd 0 tg
-
-* Reset switches to VCMI and VCMO
-XRTP topp rst vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRTN topn rst vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XROP outp vcmo rst rstb dvdd 0 tg
-XRON outn vcmo rst rstb dvdd 0 tg
-
-* Hold capacitors from each output to VCMI
-XHP chp outp dvdd 0 dvdd 0 tg
-XHN chn outn dvdd 0 dvdd 0 tg
-XCHP vcmi chp cap_cmim w=18.26e-6 l=18.26e-6 m=1
-XCHN vcmi chn cap_cmim w=18.26e-6 l=18.26e-6 m=1
-
-* Two comparator inputs per side
-XC1P outp 0 cmpin
-XC2P outp 0 cmpin
-XC1N outn 0 cmpin
-XC2N outn 0 cmpin
-
-* Wiring estimates: 50 fF per output, 30 fF of switch and wiring at each input
-CWOP outp 0 50f
-CWON outn 0 50f
-CWIP topp 0 30f
-CWIN topn 0 30f
+* D = +1 after a held zero, a 0.5 V differential step, and D = 0 after a held +Vcal (0.125 V),
+* where the two Cs bottom plates are shorted near mid-rail
+VAONE aone 0 {vdd}
+XONE aone dvdd vmid vmid vrefp vrefn pdin hiin rstin choin chtcmin p1in p1ein csoin p2in cmbin
++ p2in pdin outp_one outn_one xtin_one stage
+VAZERO azero 0 {vdd}
+XZERO azero dvdd vcalp vcaln vrefp vrefn pdin hiin rstin choin chtcmin p1in p1ein csoin p2in
++ cmbin pdin p2in outp_zero outn_zero xtin_zero stage
 
 .control
-save v(outp) v(outn) v(step) v(topp) v(topn)
-tran 0.05n 720n 400n
-let vod = v(outp) - v(outn)
-wrdata settling.txt vod v(step)
+save v(outp_one) v(outn_one) v(xtin_one) v(outp_zero) v(outn_zero) v(xtin_zero)
+tran 0.05n 620n 400n
+let vod_one = v(outp_one) - v(outn_one)
+let vod_zero = v(outp_zero) - v(outn_zero)
+wrdata settling.txt vod_one v(xtin_one)
+wrdata settling_zero.txt vod_zero v(xtin_zero)
 .endc
 .end

@@ -1,4 +1,4 @@
-Donacyc calibrated conversion of a sine
+Donacyc converter: calibrated conversion of a sine and active power
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -6,9 +6,9 @@ Donacyc calibrated conversion of a sine
 .include converter.inc
 .param vdd=1.2
 * xtrtol keeps the usual truncation tolerance that ngspice would cut to 1 for the d_cosim and
-* bridge devices. Looser settings (reltol 1e-3) stopped with "timestep too small" or let the
-* kit latches lose their state.
+* bridge devices.
 .option reltol=1e-4 method=gear
+.csparam supply={vdd}
 
 * -1 dBFS tone at 116.76 kHz: 0.4456 V differential peak on a 0.5 V full scale
 vinp inp_s 0 sin({vdd/2} 0.2228 116.76k 0 0 0)
@@ -17,13 +17,24 @@ rinp inp_s vinp 50
 rinn inn_s vinn 50
 
 * converter awake throughout
-vpd pd_s 0 0
-rpd pd_s pd 50
+rpd low_s pd 50
 
+* The run ends half a cycle after the eighth calibrated code's strobe. Power is averaged over
+* conversions 2 to 7, from sample cycle to sample cycle.
 .control
-save v(vinp) v(vinn) v(xcore.outp) v(xcore.outn)
+save v(vinp) v(vinn) v(since_commit) v(cal_err) v(xadc.xcore.s_r) i(vavdd) i(vdvdd)
 set xtrtol=7
-tran 10n 82u uic
+stop when v(since_commit) > 33.9
+stop when v(cal_err) > 0.6
+tran 10n 110u uic
+rusage all
 wrdata vin.dat v(vinp)-v(vinn)
+meas tran start when v(since_commit)=4.34
+meas tran stop when v(since_commit)=28.34
+meas tran iavdd avg i(vavdd) from=$&start to=$&stop
+meas tran idvdd avg i(vdvdd) from=$&start to=$&stop
+let active_mw = -(iavdd + idvdd) * supply * 1e3
+let span_us = (stop - start) * 1e6
+print span_us active_mw
 .endc
 .end

@@ -8,6 +8,8 @@ Donacyc OTA loop stability in hold and flip-around
 .include ../build/netlist/ota.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/mdac_cap.spice
+.include ../build/netlist/bootstrap_switch.spice
+.include ../spice/mdac.spice
 .include parts.sp
 .option reltol=1e-4 method=gear
 * A 10 Gohm shunt at every node lets the operating point of the ten copies converge at every corner;
@@ -22,9 +24,10 @@ Donacyc OTA loop stability in hold and flip-around
 * inductors are open above a few hertz, so the loops are measured with their capacitors alone.
 
 * OTA and bias with loop probes at the outputs: a series source (Tian's voltage injection),
-* shunt sources into the output pins, and shunt sources into the first-stage cascode nodes.
+* shunt sources into the output pins, shunt sources into the first-stage cascode nodes, and a
+* floating source across the drains of the VCMO buffer's input pair.
 .subckt probed inp inm ob_p ob_n vcmi ma mab mb mbb pd pdb avdd vdd vss
-+ vt=0 ip=0 in=0 jp=0 jn=0
++ vt=0 ip=0 in=0 jp=0 jn=0 bp=0
 XB avdd vss pd pdb vbp vbn vcmi vcmo bias
 XO avdd vss inp inm oa_p oa_n vbp vbn vcmo pd pdb ma mab mb mbb ota
 VTP oa_p ob_p dc 0 ac {vt}
@@ -33,6 +36,7 @@ ITP vss oa_p dc 0 ac {ip}
 ITN vss oa_n dc 0 ac {in}
 IJP vss xo.ncp dc 0 ac {jp}
 IJN vss xo.ncn dc 0 ac {jn}
+IBUF xb.ob xb.oa dc 0 ac {bp}
 LIP inp vcmi 1e9
 LIM inm vcmi 1e9
 E2 e2 vss vol='(v(ob_p)+v(ob_n))/2-v(vcmo)+v(vbn)'
@@ -42,13 +46,15 @@ L1 e1 xo.vctl1 1e9
 .ends
 
 * Flip-around and hold, CMFB in the state of the phase
-.subckt flip_loop avdd dvdd pd pdb lo hi vmid vt=0 ip=0 in=0 jp=0 jn=0
+.subckt flip_loop avdd dvdd pd pdb lo hi vmid vt=0 ip=0 in=0 jp=0 jn=0 bp=0
 XP inp inm ob_p ob_n vcmi lo hi hi lo pd pdb avdd dvdd 0 probed vt={vt} ip={ip} in={in} jp={jp} jn={jn}
++ bp={bp}
 XL ob_p ob_n inp inm vcmi vmid dvdd 0 flip_load
 .ends
 
-.subckt hold_loop avdd dvdd pd pdb lo hi vt=0 ip=0 in=0 jp=0 jn=0
+.subckt hold_loop avdd dvdd pd pdb lo hi vt=0 ip=0 in=0 jp=0 jn=0 bp=0
 XP inp inm ob_p ob_n vcmi hi lo lo hi pd pdb avdd dvdd 0 probed vt={vt} ip={ip} in={in} jp={jp} jn={jn}
++ bp={bp}
 XL ob_p ob_n inp inm vcmi dvdd 0 hold_load
 .ends
 
@@ -73,11 +79,42 @@ E1 e1 0 vol='(v(xo.o1p)+v(xo.o1n))/2'
 L1 e1 xo.vctl1 1e9
 .ends
 
+* Warm-up: OTA outputs on VCMO through the MDAC's reset switches, both CMFB switch sets closed,
+* Ch, Cs and Cf bottom plates on the outputs. This is the heaviest load on VCMO.
+.subckt warm_loop avdd dvdd pd pdb lo hi vmid vrefp vrefn bp=0
+XB avdd 0 pd pdb vbp vbn vcmi vcmo bias
+XO avdd 0 sumn sump outp outn vbp vbn vcmo pd pdb hi lo hi lo ota
+XM avdd 0 vmid vmid vmid vmid vrefp vrefn vcmi vcmo sump sumn outp outn
++ lo hi lo hi lo hi hi lo hi lo hi lo hi lo lo hi lo hi lo hi hi lo mdac
+XC1P outp 0 cmpin
+XC2P outp 0 cmpin
+XC1N outn 0 cmpin
+XC2N outn 0 cmpin
+IBUF xb.ob xb.oa dc 0 ac {bp}
+.ends
+
+* Transconductance of the VCMO buffer's input pair: its drains and tail shorted for AC through
+* 1 F, a current into VCMO, the drain currents measured
+.subckt buffer_gm avdd pd pdb
+XB avdd 0 pd pdb vbp vbn vcmi vcmo bias
+VSA xb.oa sa 0
+CSA sa 0 1
+VSB xb.ob sb 0
+CSB sb 0 1
+VST xb.ot st 0
+CST st 0 1
+IK 0 vcmo dc 0 ac 1
+.ends
+
 * Supplies, mid-supply reference and static controls through 50 ohm
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {vdd}
 VMID smid 0 {vdd/2}
 RMID smid vmid 50
+VREFP srefp 0 {vdd/2+0.25}
+RREFP srefp vrefp 50
+VREFN srefn 0 {vdd/2-0.25}
+RREFN srefn vrefn 50
 VPD spd 0 0
 RPD spd pdin 50
 VHI shi 0 {vdd}
@@ -97,6 +134,11 @@ XH2 avdd dvdd pd pdb lo hi hold_loop ip=0.5 in=0.5
 XH1 avdd dvdd pd pdb lo hi hold_loop jp=0.5 jn=0.5
 XG2 avdd dvdd pd pdb lo hi gm_probe k2=1
 XG1 avdd dvdd pd pdb lo hi gm_probe k1=1
+* VCMO buffer loop in flip-around, hold and warm-up
+XBF avdd dvdd pd pdb lo hi vmid flip_loop bp=1
+XBH avdd dvdd pd pdb lo hi hold_loop bp=1
+XBW avdd dvdd pd pdb lo hi vmid vrefp vrefn warm_loop bp=1
+XGB avdd pd pdb buffer_gm
 
 .control
 ac dec 20 1k 10g
@@ -147,11 +189,39 @@ let pm_deg = pm_tf + (pm_th - pm_tf) * (pm_th lt pm_tf)
 let cm_two = pm_tf2 + (pm_th2 - pm_tf2) * (pm_th2 lt pm_tf2)
 let cm_one = pm_tf1 + (pm_th1 - pm_tf1) * (pm_th1 lt pm_tf1)
 let cm_pm_deg = cm_two + (cm_one - cm_two) * (cm_one lt cm_two)
+
+* VCMO buffer. Its input pair acts as one differential source G (VCMO - VREFO) between the drains
+* OA and OB, with G half the transconductance of each device; the floating current into OA and out
+* of OB gives r = T / (1 + T) as for the CMFB pairs.
+let gb = real((i(v.xgb.vsb) - i(v.xgb.vsa)) / (2 * (v(xgb.vcmo) - v(xgb.xb.vrefo))))
+let gbk = gb[0]
+echo "gm_buffer_s = $&gbk"
+let rbf = gbk * (v(xbf.xp.vcmo) - v(xbf.xp.xb.vrefo))
+let tbf = rbf / (1 - rbf)
+let rbh = gbk * (v(xbh.xp.vcmo) - v(xbh.xp.xb.vrefo))
+let tbh = rbh / (1 - rbh)
+let rbw = gbk * (v(xbw.vcmo) - v(xbw.xb.vrefo))
+let tbw = rbw / (1 - rbw)
+foreach loop tbf tbh tbw
+  let mag_$loop = mag($loop)
+  let ph_$loop = 180 / pi * cph($loop)
+  meas ac fc_$loop when mag_$loop=1 fall=1
+  meas ac pc_$loop find ph_$loop at=fc_$loop
+  let pm_$loop = 180 + pc_$loop
+end
+let buffer_low = pm_tbf + (pm_tbh - pm_tbf) * (pm_tbh lt pm_tbf)
+let buffer_pm_deg = buffer_low + (pm_tbw - buffer_low) * (pm_tbw lt buffer_low)
+let buffer_mhz = fc_tbw / 1e6
+echo "buffer_flip_pm_deg = $&pm_tbf"
+echo "buffer_hold_pm_deg = $&pm_tbh"
+echo "buffer_warm_pm_deg = $&pm_tbw"
+echo "buffer_warm_crossing_mhz = $&buffer_mhz"
 echo "flip_pm_deg = $&pm_tf"
 echo "hold_pm_deg = $&pm_th"
 let fc_mhz = fc_tf / 1e6
 echo "flip_crossing_mhz = $&fc_mhz"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
+echo "buffer_pm_deg = $&buffer_pm_deg"
 .endc
 .end

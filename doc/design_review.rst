@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan, and who reported faults only with a failing case. A second reading of the plan and the
-specification added two cases (S1 and S2). The table keeps each fault, how severe it was, what
-the design does about it and which test or run covers it. A run that is not built yet is marked
+specification added two cases (S1 and S2). The first whole-converter cut was reviewed in turn
+(F1 to F8). The table keeps each fault, how severe it was, what the design does about it and
+which test or run covers it. A run that is not built yet is marked
 pending, and the matching row stands in ``signoff/pending``.
 
 .. list-table::
@@ -23,7 +24,7 @@ pending, and the matching row stands in ``signoff/pending``.
      - A fault escapes its row
      - A third pass at -Vcal gives alpha = 2 * (Dres_0 - Dres_n), which takes the offset out of
        beta. The logic bench checks beta and the codes of known DC levels.
-     - dc_transfer (pending: capped in CI, full run at tt outside it); logic bench and the
+     - the converter bench's DC transfer (pending: capped in CI, full runs outside it); logic bench and the
        planted alpha-update fault (pending)
    * - R2
      - Timing the wake from PD release to VALID reads 5.67 us even with a dead OTA, because the
@@ -31,7 +32,7 @@ pending, and the matching row stands in ``signoff/pending``.
      - Row passes while the product fails
      - The wake figure runs to the first VALID whose code is within 1 LSB of the steady-state
        code of the same input, after calibration and 10 us of power-down.
-     - wake (pending: capped in CI, full run at tt outside it)
+     - the converter bench's wake (pending: capped in CI, full runs outside it)
    * - R3
      - A phase-margin budget of 60 degrees in hold equals the limit, and corners move the margin
        by 2 to 3 degrees.
@@ -66,7 +67,7 @@ pending, and the matching row stands in ``signoff/pending``.
      - Blocks wake at ff_hot
      - No precharge. Three warm-up cycles hold the OTA in reset with both CMFB switch sets closed
        and resample the thresholds, which are resampled in every sample cycle too.
-     - wake at ff_hot and dc_transfer (pending, as R2)
+     - the converter bench at ff_hot (pending, as R2)
    * - R8
      - Eleven +1 decisions give 1023.75, which rounds to 1024 and wraps to 0; a 3 mV loop offset
        gives codes up to 1030.
@@ -99,7 +100,7 @@ pending, and the matching row stands in ``signoff/pending``.
        contradicts itself.
      - Cosmetic
      - The budget keeps 66 dB at +-0.25 V per side, and the model takes gain against swing.
-     - dc_transfer; model_agreement (pending)
+     - the converter bench's DC transfer; model_agreement (pending)
    * - S1
      - With a committed set, CAL followed by PD aborts the recalibration, and the restart after
        each wake takes about 257 us at 16 rounds. A host whose bursts are shorter never sees a
@@ -116,5 +117,59 @@ pending, and the matching row stands in ``signoff/pending``.
      - Silicon fails while every row passes
      - The logic launches its mode bits and RUN on the falling CLK edge, and the phase generator
        retimes them in latches that open only after p2 has fallen. Only p2e and p2 end sampling.
-     - The whole-converter benches, whose rows are pending (capped in CI). No row checks the
-       order of p2e, p2 and the retimed bits by itself yet.
+     - phase_gen rows phase_early_first and phase_retime, every corner (see F4)
+   * - F1
+     - OTA DC gain 57.9 dB at ss_hot and 54.1 dB at ff_hot against the 66 dB budget.
+       Calibration removes the linear gain error, not its change over the swing.
+     - Margin on INL at the hot corners
+     - No OTA change yet. The gain at 0, +-0.25 and +-0.5 V per side is recorded at every corner
+       (ota_gain, doc/block_checks.rst), for the model to take.
+     - ota_gain outside CI; converter inl_max_lsb at ss_hot and ff_hot (pending, capped in CI)
+   * - F2
+     - The wake figure is 17 cycles or a whole conversion later, so a first code that misses by
+       more than 1 LSB fails the row. ss_cold was untested.
+     - Likely row failure at ss_cold
+     - The VCMO buffer was rebuilt and the VCMI divider halved, so bias currents, VCMI, VCMO and
+       the OTA output common mode settle within 1.2 us of PD release and the three warm-up
+       cycles (doc/failures/vcmo_buffer_warmup.rst).
+     - warmup rows warmup_current, warmup_vcmi, warmup_vcmo and warmup_common_mode, every corner;
+       converter wake_us (pending, capped in CI)
+   * - F3
+     - The bootstrapped switch puts 1.47 V across a device at ff_hot for about 120 ps.
+     - Reliability
+     - The SG13G2 Process Specification (section 2.1) allows 1.65 V at 125 C. The largest VGS and
+       VDS of every device are held to it.
+     - bootstrap_gate_stress and bootstrap_drain_stress, every corner (1.47 V at ff_hot)
+   * - F4
+     - No run checked by itself that the retimed mode bits change only after p2 has fallen.
+     - A timing fault escapes
+     - A phase generator bench on the whole analog core measures the early phases, the
+       non-overlap at the switch controls and the retiming delays.
+     - phase_early_first, phase_nonoverlap and phase_retime, every corner
+   * - F5
+     - The single-NMOS calibration switches barely conduct at VCALP at ss_cold, so passes 0, 1
+       and n sampled different inputs and nothing committed.
+     - Blocks the alpha rows at ss_cold and in mismatch
+     - 4u/4u transmission gates with complement controls
+       (doc/failures/calibration_switch_sscold.rst).
+     - calswitch_error, every corner (3.8 uV at ss_hot); converter and alpha (pending, capped in CI)
+   * - F6
+     - The D = 0 short and the Cs sample gates were 2u/4u (13 and 29 ns at ss_cold), and the
+       settling bench drove Cs through larger gates.
+     - Margin on settling
+     - Both are 16u/16u. The settling bench carries the MDAC's own switches and D = 0 short,
+       loaded by both comparators (doc/failures/mdac_midrail_switches.rst).
+     - settling, every corner (48.1 ns at ss_cold)
+   * - F7
+     - The DAC switches opened with p2a, which also latched the comparators, so each p2 started
+       on the previous decision.
+     - Margin on settling
+     - The comparators latch about 0.4 ns after p1 falls, and p2 rises after an RC delay, so the
+       DAC closes on the new decision.
+     - decision_window and decision_before_dac, every corner (1.73 ns and 1.32 ns at ff_hot)
+   * - F8
+     - The VCMO buffer is a feedback amplifier with no row.
+     - A loop can oscillate unseen at a corner
+     - The limits hold stability_buffer. The buffer was rebuilt when its warm-up loop failed at
+       ff_hot.
+     - stability_buffer, every corner (76.2 degrees at tt)

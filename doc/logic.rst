@@ -94,7 +94,19 @@ A calibration runs 2^n rounds of three passes of 14 cycles (pass 0, pass 1, pass
 Donacyc architecture, section Calibration). Each pass samples VCAL, forces D_1 in its second
 cycle and takes D_2 to D_13. The engine keeps two sums for each k: pass 0 minus pass n, and
 pass 0 minus pass 1. After the last pass RUN falls and the iteration runs from alpha = 2 and
-beta = 1 until both change by less than 2^-18, for 12 rounds at most. A converged set with
+beta = 1 until both change by less than 2^-18, for 12 rounds at most. A round takes 14 cycles
+when each averaged decision sum is 0, 1 or 2, as it always is with CAL_AVG = 0:
+
+* 12 term cycles. Each forms w_k = w_(k-1) * r (w_2 = beta * r in the first) and adds
+  a_k * w_k and b_k * w_k to the two sums in the same cycle.
+* An update cycle. The sums become the new alpha/2 and beta, their change is kept for the
+  convergence check, and the multiplier forms t = (alpha/2) * r for the Newton step.
+* A reciprocal cycle, r <- r * (2 - 2t). One Newton step from the r of the last round squares
+  its relative error, so a round after a large move runs with r off by about the square of that
+  move. The rounds that follow remove it, and the converged round, whose change is below
+  2^-18, leaves r exact to the LSB.
+
+After the converged round one more cycle forms w_1 = beta * r and commits. A converged set with
 alpha in 1.9 to 2.1 and beta in 0.9 to 1.1 is committed, and otherwise CAL_ERR is set and the
 previous set stays. A round whose new alpha leaves 1.5 to 2.5 or whose beta leaves 0.5 to 1.5
 ends the calibration at once with CAL_ERR, so no word can overflow and r never divides by
@@ -133,8 +145,7 @@ Schedule from reset
 -------------------
 
 The table counts cycles from the rising edge before RESET_N is released, with CAL_AVG = 0 and
-R rounds of iteration. Every round takes 18 cycles when each averaged decision sum is 0, 1 or
-2 (always so with CAL_AVG = 0).
+R rounds of iteration. The commit strobe comes 14R + 1 cycles after the end of pass n.
 
 .. list-table::
    :header-rows: 1
@@ -148,22 +159,57 @@ R rounds of iteration. Every round takes 18 cycles when each averaged decision s
      - WARM
    * - 6, 20, 34
      - Sample cycles of pass 0, pass 1 and pass n (each pass takes 14 cycles)
-   * - 48 to 53 + 18R
-     - Iteration with RUN low, 18R + 6 cycles, commit at the last rising edge
-   * - 54 + 18R to 56 + 18R
+   * - 48 to 49 + 14R
+     - Iteration with RUN low, 14R + 2 cycles, commit at the rising edge that starts the last
+   * - 50 + 14R to 52 + 14R
      - WARM
-   * - 57 + 18R
+   * - 53 + 14R
      - First conversion sample
-   * - 70 + 18R
+   * - 66 + 14R
      - First VALID
 
-A loop with alpha 1.95, beta 0.98 and 2 mV of loop offset converges in 6 rounds, so the first
-VALID comes 178 cycles (59.3 us) after RESET_N release. An ideal loop commits after one round
-(first VALID at 88 cycles, 29.3 us). Twelve rounds take 222 cycles with RUN low.
+In ``donacyc_logic_tb`` a loop with alpha 1.95, beta 0.98 and 2 mV of loop offset converges in
+7 rounds, so the first VALID comes 164 cycles (54.7 us) after RESET_N release. An ideal loop
+commits after one round (first VALID at 80 cycles, 26.7 us). A calibration that has not
+converged after 12 rounds ends with CAL_ERR 168 cycles after pass n, with 169 cycles of RUN
+low.
 
 When CAL_AVG is above 0 and rounds disagree, an averaged sum that is not 0, 1 or 2 takes one
-more multiplier cycle for each of its two sums, so a round takes 18 to 42 cycles. The averaging
-test below took 168 cycles for 6 rounds.
+more multiplier cycle for each of its two sums, so a round takes 14 to 38 cycles. The CAL_AVG 4
+case of ``donacyc_logic_tb`` took 170 cycles with RUN low for its rounds.
+
+The sweep of ``donacyc_iteration_tb`` (CAL_AVG 0, alpha 1.9 to 2.1 with beta within 0.002 of
+alpha/2, loop offsets of 0 and +-1 mV, comparator offsets up to 100 mV, 288 loops) gives these
+cycles from the end of pass n to the commit strobe:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Loop
+     - Rounds
+     - Cycles
+   * - alpha 2, beta 1
+     - 1
+     - 15
+   * - alpha 1.9909, beta 0.9957
+     - 4
+     - 57
+   * - alpha 1.9985, beta 0.9995
+     - 4
+     - 57
+   * - alpha 1.995, beta 0.999
+     - 5
+     - 71
+   * - Sweep, median of 236 commits
+     - 5
+     - 71
+   * - Sweep, mean of 236 commits
+     - 5.7
+     - 80.8
+   * - Sweep, longest
+     - 12
+     - 169
 
 Number formats
 --------------
@@ -183,11 +229,11 @@ Number formats
      - beta in the iteration
    * - ``recip``, ``recip_c``
      - Q0.22
-     - r = 1/alpha, working and committed. Two Newton steps from the last r start each round
-       and the commit.
+     - r = 1/alpha, working and committed. One Newton step from the last r ends each round.
    * - ``weight``, ``weight_c``
      - Q0.22
-     - w_k, and the committed w_1 = beta * r
+     - w_k, and the committed w_1 = beta * r. ``weight`` holds 2 - 2t (Q1.22) for the
+       reciprocal cycle.
    * - ``acc_u``, ``acc_v``
      - Q4.22, signed
      - Sums of a_k * w_k and b_k * w_k, then the change of the round. ``acc_u`` holds
@@ -196,9 +242,11 @@ Number formats
      - Q2.22, Q1.22
      - Committed alpha and beta, for the logs only (synthesis removes them)
 
-The multiplier takes a 23-bit and a 22-bit operand and keeps the product columns from 2^-22
-up. It reads 5 LSB low on average and 21 LSB low at most, which moves alpha and beta by about
-1e-6.
+The multiplier takes a 23-bit and a 22-bit operand and keeps the product columns from 2^-20
+up, two below the result. It reads 1.6 LSB low on average and less than 6 LSB low at most.
+With the columns from 2^-22 up only (21 LSB low at most), the rounding noise of a round is as
+large as the 2^-18 convergence step, and with one Newton step a round many loops settled into a
+cycle between two sets instead of converging.
 
 Co-simulation
 -------------
@@ -255,7 +303,7 @@ flushes it. Times are in ns. Rising-edge events carry the time of that edge.
 Tests
 -----
 
-``make test-logic`` runs three Icarus testbenches in ``tests/logic/`` and fails if any fails.
+``make test-logic`` runs four Icarus testbenches in ``tests/logic/`` and fails if any fails.
 Each prints its cases as it goes and ends with ``N passed, N failed``.
 
 .. list-table::
@@ -277,6 +325,13 @@ Each prints its cases as it goes and ends with ``N passed, N failed``.
        and 7, sets out of range, stuck comparators, 150 mV comparator offsets, a loop far from
        alpha = 2 * beta, and a sweep of alpha, beta, +-100 mV comparator offsets and +-2 mV
        loop offset. Prints ``failures = N``.
+   * - ``donacyc_iteration_tb``
+     - Calibrates from reset with the same loop (no noise) over the sweep above, the corners of
+       the commit window, CAL_AVG 1 to 4, two sets that converge outside the window, a loop whose
+       first round leaves alpha 1.5 to 2.5, and one that has not settled after 12 rounds. Checks
+       the outcome against the iteration in real numbers, alpha and beta within 2e-5 of the
+       fixed point of the map, r and w_1 within 2^-18 of 1/alpha and beta/alpha, and 14R + 1
+       cycles to the commit with CAL_AVG 0. Prints ``listed misses = N`` and ``failures = N``.
    * - ``donacyc_cosim_tb``
      - The bit order of both vectors and every kind of ``logic.log`` line.
 
@@ -290,11 +345,13 @@ prints ``cells = N``.
    * - Check
      - Result
    * - ``make synth``
-     - 3745 cells
+     - 3884 cells
    * - ``donacyc_reset_tb``
      - 4 passed, 0 failed, no unknown output
    * - ``donacyc_logic_tb``
      - 132 passed, 0 failed
+   * - ``donacyc_iteration_tb``
+     - 1040 passed, 0 failed, 18 listed misses
    * - ``donacyc_cosim_tb``
      - 9 passed, 0 failed
 
@@ -303,9 +360,15 @@ Limits
 
 The iteration converges in a few rounds near alpha = 2 * beta, where capacitor mismatch and
 finite gain put a real loop, and slowly away from that line. A loop with alpha 2.0, beta 0.9
-and 3 mV of loop offset has not converged after 12 rounds (218 cycles with RUN low), and the
+and 3 mV of loop offset has not converged after 12 rounds (169 cycles with RUN low), and the
 logic sets CAL_ERR although that set lies in the commit window. The same iteration in real
 numbers in the testbench gives the same result.
+
+Near alpha = 2 with beta 0.1 to 0.2% away from alpha/2, the iteration can settle into a cycle
+between two sets a few LSB apart. Each round then changes alpha/2 by about 12 LSB, above the
+8 LSB of the 2^-18 step, and the logic sets CAL_ERR after 12 rounds where the iteration in real
+numbers commits. ``donacyc_iteration_tb`` lists 18 such loops of its 288, most with alpha 2.0
+and beta 0.998 or 1.001.
 
 With comparator offsets near 100 mV and alpha above 2, the residue leaves its range and the
 decisions saturate. The iteration can then converge to a set a few tenths of a percent off.

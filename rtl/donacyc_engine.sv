@@ -24,14 +24,11 @@ module donacyc_engine
 );
 
   // Steps of an iteration round
-  localparam logic [2:0] STEP_RECIP_1A = 3'd0;
-  localparam logic [2:0] STEP_RECIP_1B = 3'd1;
-  localparam logic [2:0] STEP_RECIP_2A = 3'd2;
-  localparam logic [2:0] STEP_RECIP_2B = 3'd3;
-  localparam logic [2:0] STEP_WEIGHT   = 3'd4;
-  localparam logic [2:0] STEP_TERMS    = 3'd5;
-  localparam logic [2:0] STEP_UPDATE   = 3'd6;
-  localparam logic [2:0] STEP_IDLE     = 3'd7;
+  localparam logic [2:0] STEP_TERMS  = 3'd0;
+  localparam logic [2:0] STEP_UPDATE = 3'd1;
+  localparam logic [2:0] STEP_RECIP  = 3'd2;
+  localparam logic [2:0] STEP_COMMIT = 3'd3;
+  localparam logic [2:0] STEP_IDLE   = 3'd4;
 
   // Constants in Q1.22 and Q4.22
   localparam logic [22:0] ONE  = 23'd1 << FRAC;
@@ -53,7 +50,7 @@ module donacyc_engine
   logic       cur_first;
 
   // Working set: alpha/2 and beta in Q1.22, r in Q0.22, sums in Q4.22. The
-  // weight register holds w (Q0.22) and, between reciprocal steps, 2 - 2*t.
+  // weight register holds w (Q0.22) and, in the reciprocal step, 2 - 2*t.
   logic        [22:0] half_alpha;
   logic        [22:0] beta;
   logic        [21:0] recip;
@@ -71,7 +68,7 @@ module donacyc_engine
   logic [2:0] step;
   logic [3:0] term;
   logic [3:0] rounds;
-  logic       last;
+  logic       held;
   logic       done_a;
   logic       done_b;
   logic       valid_pending;
@@ -159,23 +156,55 @@ module donacyc_engine
     endcase
   end
 
+  // Step decode. A term cycle forms w_k = w_(k-1) * r (beta * r for k = 2)
+  // and adds the simple coefficients at once; a term with another
+  // coefficient is held for one multiplier cycle per such coefficient.
+
+  logic pass_cycle;
+  logic conv_sample;
+  logic conv_decide;
+  logic terms;
+  logic power;
+  logic first_term;
+  logic term_a;
+  logic term_b;
+  logic term_next;
+  logic update;
+  logic reciprocal;
+  logic commit_step;
+  logic commit;
+  logic fail;
+  logic finish;
+
+  assign pass_cycle  = (cur_mode == MODE_PASS);
+  assign conv_sample = converting && (cur_cycle == 4'd1);
+  assign conv_decide = converting && (cur_cycle != 4'd1);
+  assign terms       = running && (step == STEP_TERMS);
+  assign power       = terms && !held;
+  assign first_term  = power && (term == 4'd0);
+  assign term_a      = terms && held && need_a;
+  assign term_b      = terms && held && !need_a && need_b;
+  assign term_next   = (power && simple_a && simple_b) || (term_a && !need_b) || term_b;
+  assign reciprocal  = running && (step == STEP_RECIP);
+  assign commit_step = running && (step == STEP_COMMIT);
+
   // Shared multiplier
 
   logic [22:0] mul_x;
   logic [21:0] mul_y;
   logic [21:0] product;
 
-  logic x_half;
+  logic x_alpha;
   logic x_beta;
   logic y_coef;
 
-  assign x_half = iterating && ((step == STEP_RECIP_1A) || (step == STEP_RECIP_2A));
-  assign x_beta = iterating && (step == STEP_WEIGHT);
-  assign y_coef = iterating && (step == STEP_TERMS) && (need_a || need_b);
+  assign x_alpha = iterating && (step == STEP_UPDATE);
+  assign x_beta  = iterating && (first_term || (step == STEP_COMMIT));
+  assign y_coef  = iterating && (step == STEP_TERMS) && held;
 
-  assign mul_x = ({23{x_half}} & half_alpha)
-               | ({23{x_beta}} & beta)
-               | ({23{!(x_half || x_beta)}} & weight);
+  assign mul_x = ({23{x_alpha}} & acc_u[22:0])
+               | ({23{x_beta}}  & beta)
+               | ({23{!(x_alpha || x_beta)}} & weight);
   assign mul_y = ({22{y_coef}}                & coef_y)
                | ({22{iterating && !y_coef}} & recip)
                | ({22{!iterating}}           & recip_c);
@@ -197,7 +226,7 @@ module donacyc_engine
 
   assign small_u   = (acc_u[25:3] == '0) || ((acc_u[25:3] == '1) && (acc_u[2:0] != 3'd0));
   assign small_v   = (acc_v[25:4] == '0) || ((acc_v[25:4] == '1) && (acc_v[3:0] != 4'd0));
-  assign converged = (rounds != 4'd0) && small_u && small_v;
+  assign converged = small_u && small_v;
 
   // New alpha in 1.5 to 2.5 and beta in 0.5 to 1.5, or the words could overflow
   assign sane = (acc_u[25:23] == 3'd0) && ((acc_u[22:20] == 3'b011) || (acc_u[22:20] == 3'b100))
@@ -214,39 +243,11 @@ module donacyc_engine
   assign in_window = at_least(half_alpha, HALF_ALPHA_MIN) && !at_least(half_alpha, HALF_ALPHA_MAX + 23'd1)
                   && at_least(beta, BETA_MIN) && !at_least(beta, BETA_MAX + 23'd1);
 
-  // Step decode
-
-  logic pass_cycle;
-  logic conv_sample;
-  logic conv_decide;
-  logic recip_a;
-  logic recip_b;
-  logic weigh;
-  logic terms;
-  logic term_a;
-  logic term_b;
-  logic term_next;
-  logic update;
-  logic commit;
-  logic fail;
-  logic finish;
-
-  assign pass_cycle  = (cur_mode == MODE_PASS);
-  assign conv_sample = converting && (cur_cycle == 4'd1);
-  assign conv_decide = converting && (cur_cycle != 4'd1);
-  assign recip_a     = running && ((step == STEP_RECIP_1A) || (step == STEP_RECIP_2A));
-  assign recip_b     = running && ((step == STEP_RECIP_1B) || (step == STEP_RECIP_2B));
-  assign weigh       = running && (step == STEP_WEIGHT);
-  assign terms       = running && (step == STEP_TERMS);
-  assign term_a      = terms && need_a;
-  assign term_b      = terms && !need_a && need_b;
-  assign term_next   = terms && !need_a && !need_b;
-  assign update      = running && (step == STEP_UPDATE) && sane;
-
-  assign commit = weigh && last && in_window;
-  assign fail   = (weigh && last && !in_window)
+  assign update = running && (step == STEP_UPDATE) && sane;
+  assign commit = commit_step && in_window;
+  assign fail   = (commit_step && !in_window)
                || (running && (step == STEP_UPDATE) && !sane)
-               || (running && (step == STEP_RECIP_1A) && !converged && (rounds == 4'(MAX_ROUNDS)));
+               || (reciprocal && !converged && (rounds == 4'(MAX_ROUNDS)));
   assign finish = commit || fail;
   assign shift  = deciding || term_next;
 
@@ -257,27 +258,26 @@ module donacyc_engine
   logic               u_neg;
   logic        [25:0] u_sum;
 
-  assign u_base = (conv_sample ? CODE_START : '0) | ((conv_sample || weigh) ? '0 : acc_u);
-  assign u_mag  = ({26{(conv_decide && (d_plus || d_minus)) || (term_next && one_a)}} & {3'b000, weight})
-                | ({26{term_next && two_a}} & {2'b00, weight, 1'b0})
-                | ({26{term_a}}             & {3'b000, product, 1'b0})
-                | ({26{update}}             & {3'b000, half_alpha});
-  assign u_neg  = (conv_decide && d_minus) || ((term_a || term_next) && head_a[6]) || update;
+  assign u_base = (conv_sample ? CODE_START : '0) | ((conv_sample || first_term) ? '0 : acc_u);
+  assign u_mag  = ({26{conv_decide && (d_plus || d_minus)}} & {3'b000, weight})
+                | ({26{power && one_a}} & {4'b0000, product})
+                | ({26{(power && two_a) || term_a}} & {3'b000, product, 1'b0})
+                | ({26{update}}         & {3'b000, half_alpha});
+  assign u_neg  = (conv_decide && d_minus) || ((power || term_a) && head_a[6]) || update;
   assign u_sum  = u_base + (u_mag ^ {26{u_neg}}) + 26'(u_neg);
 
-  // Accumulator v: beta in the iteration, 2 - 2*(alpha/2)*r for the reciprocal
+  // Accumulator v: beta in the iteration
 
   logic        [25:0] v_base;
   logic        [25:0] v_mag;
   logic               v_neg;
   logic        [25:0] v_sum;
 
-  assign v_base = weigh ? '0 : acc_v;
-  assign v_mag  = ({26{term_next && one_b}} & {3'b000, weight})
-                | ({26{term_next && two_b}} & {2'b00, weight, 1'b0})
-                | ({26{term_b}}             & {3'b000, product, 1'b0})
-                | ({26{update}}             & {3'b000, beta});
-  assign v_neg  = ((term_b || term_next) && head_b[6]) || update;
+  assign v_base = first_term ? '0 : acc_v;
+  assign v_mag  = ({26{power && one_b}} & {4'b0000, product})
+                | ({26{(power && two_b) || term_b}} & {3'b000, product, 1'b0})
+                | ({26{update}}         & {3'b000, beta});
+  assign v_neg  = ((power || term_b) && head_b[6]) || update;
   assign v_sum  = v_base + (v_mag ^ {26{v_neg}}) + 26'(v_neg);
 
   // Registers
@@ -297,10 +297,10 @@ module donacyc_engine
       weight_c      <= '0;
       alpha_c       <= '0;
       beta_c        <= '0;
-      step          <= STEP_RECIP_1A;
+      step          <= STEP_TERMS;
       term          <= 4'd0;
       rounds        <= 4'd0;
-      last          <= 1'b0;
+      held          <= 1'b0;
       done_a        <= 1'b0;
       done_b        <= 1'b0;
       iter_done     <= 1'b0;
@@ -322,44 +322,45 @@ module donacyc_engine
         half_alpha <= pass_cycle ? ONE : acc_u[22:0];
         beta       <= pass_cycle ? ONE : acc_v[22:0];
       end
-      if (pass_cycle || recip_b)
+      if (pass_cycle || reciprocal)
         recip <= pass_cycle ? HALF : product;
-      if (converting || recip_a || weigh || term_next)
-        weight <= conv_sample ? {1'b0, weight_c} : recip_a ? {~product, 1'b1} : {1'b0, product};
+
+      // Take one Newton step r <- r * (2 - alpha * r) a round, from the r of
+      // the last round. Where alpha moved by d, the next round runs with r
+      // off by about (d / alpha)^2, and the rounds that follow remove that
+      // error before the converged round.
+      if (converting || power || update)
+        weight <= conv_sample ? {1'b0, weight_c} : update ? {~product, 1'b1} : {1'b0, product};
 
       acc_u <= u_sum;
       acc_v <= v_sum;
 
       // Iteration steps
       if (!iterating) begin
-        step   <= STEP_RECIP_1A;
+        step   <= STEP_TERMS;
         rounds <= 4'd0;
-        last   <= 1'b0;
       end else if (running) begin
         if (finish)
           step <= STEP_IDLE;
-        else if (recip_a || recip_b)
-          step <= step + 3'd1;
-        else if (weigh)
-          step <= STEP_TERMS;
         else if (term_next && (term == 4'(TERMS - 1)))
           step <= STEP_UPDATE;
         else if (update)
-          step <= STEP_RECIP_1A;
+          step <= STEP_RECIP;
+        else if (reciprocal)
+          step <= converged ? STEP_COMMIT : STEP_TERMS;
 
-        if ((step == STEP_RECIP_1A) && converged)
-          last <= 1'b1;
         if (update)
           rounds <= rounds + 4'd1;
       end
 
-      if (weigh)
+      if (!terms)
         term <= 4'd0;
       else if (term_next)
         term <= term + 4'd1;
 
-      done_a <= term_a || (done_a && !term_next && !weigh);
-      done_b <= term_b || (done_b && !term_next && !weigh);
+      held   <= terms && !term_next && (held || power);
+      done_a <= terms && !term_next && (done_a || term_a);
+      done_b <= terms && !term_next && (done_b || term_b);
 
       iter_done     <= finish;
       commit_strobe <= commit;

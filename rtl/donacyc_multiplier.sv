@@ -3,7 +3,7 @@
 // Donacyc shared multiplier
 
 module donacyc_multiplier #(
-  parameter int KEEP = 22
+  parameter int KEEP = 20
 ) (
   input  logic [22:0] x,
   input  logic [21:0] y,
@@ -13,8 +13,11 @@ module donacyc_multiplier #(
   logic [44:0] sum;
   logic [44:0] row;
 
-  // Sum the partial products from column KEEP up. Dropping the columns below
-  // the result costs 5 LSB on average and 21 LSB at most, always downwards.
+  // Sum the partial products from column KEEP up, two columns below the
+  // result. Dropping the rest costs 1.6 LSB on average and under 6 LSB at
+  // most, always downwards. Without the two guard columns (21 LSB at most)
+  // the rounding noise of a round reaches the 2^-18 convergence step, and
+  // some loops cycle between two sets instead of converging.
   always_comb begin
     sum = '0;
     for (int i = 0; i < 22; i++) begin

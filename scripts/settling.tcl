@@ -110,17 +110,25 @@ proc settle_time {times outputs start tolerance} {
     return [expr {$last - $start}]
 }
 
-# The band is 0.05% of the step, as the specification's settling row asks.
+# Measure each record named on the command line, or settling.txt when none is, with a band of
+# 0.05% of the step. The slowest record gives the figure.
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set path [file join $folder settling.txt]
-puts "reading $path"
-if {[catch {
-    lassign [read_record $path] times outputs controls
-    set start [step_time $times $controls]
-    puts [format "step at %.3f ns" [expr {$start * 1e9}]]
-    set settle [settle_time $times $outputs $start 5e-4]
-} message]} {
-    puts stderr "settling: $message"
-    exit 1
+set names [expr {[llength $argv] ? $argv : {settling.txt}}]
+set slowest -1
+foreach name $names {
+    set path [file join $folder $name]
+    puts "reading $path"
+    if {[catch {
+        lassign [read_record $path] times outputs controls
+        set start [step_time $times $controls]
+        set settle [settle_time $times $outputs $start 5e-4]
+    } message]} {
+        puts stderr "settling: $message"
+        exit 1
+    }
+    puts [format "%s: step at %.3f ns, settled in %.3f ns" $name [expr {$start * 1e9}] [expr {$settle * 1e9}]]
+    if {$settle > $slowest} {
+        set slowest $settle
+    }
 }
-puts [format "settle_ns = %.3f" [expr {$settle * 1e9}]]
+puts [format "settle_ns = %.3f" [expr {$slowest * 1e9}]]

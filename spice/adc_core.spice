@@ -1,10 +1,10 @@
 * Donacyc analog core
 
-* Bias, OTA, MDAC, sub-ADC and phase generator with the kit-cell switch drivers that turn
-* the retimed mode bits and the phases into switch controls. The logic sits outside: it
-* takes CLKD, H and L, and drives RUN and the mode bits.
+* Bias, OTA, MDAC, sub-ADC and phase generator with the kit-cell switch drivers that turn the
+* retimed mode bits and the phases into switch controls. The logic sits outside: it takes H
+* and L and drives RUN and the mode bits.
 .subckt adc_core AVDD AVSS DVDD DVSS VINP VINN VREFP VREFN VCALP VCALN CLK PD
-+ RUN SAMPLE CALSEL CALNEG WARM FORCE FVAL CLKD H L
++ RUN SAMPLE CALSEL CALNEG WARM FORCE FVAL H L
 
 * power-down
 xpdb pdb PD DVDD DVSS sg13g2_inv_1
@@ -14,22 +14,20 @@ xpda pda pdb DVDD DVSS sg13g2_inv_1
 xbias AVDD AVSS pda pdb vbp vbn vcmi vcmo bias
 xota AVDD AVSS ota_inp ota_inn OUTP OUTN vbp vbn vcmo pda pdb cma cmab cmb cmbb ota
 
-* phases and retimed mode bits; CALSEL, CALNEG and FVAL hold through a pass
-xphase DVDD DVSS CLK RUN SAMPLE WARM FORCE p1 p2 p1e p2e s_r w_r f_r CLKD phase_gen
+* phases, comparator latch and retimed mode bits
+xphase DVDD DVSS CLK RUN SAMPLE WARM FORCE p1 p2 p1e p2e lat s_r w_r f_r act rst phase_gen
 
 * Each control that a transmission gate needs in both polarities is made active low by a
 * NAND or NOR and turned round by one inverter, which keeps the driver count low.
-
-* cycle kind: act in decision cycles, rst in warm-up and sample cycles
-xact act s_r w_r DVDD DVSS sg13g2_nor2_1
-xrst rst act DVDD DVSS sg13g2_inv_1
 
 * input and calibration switches
 xbootb bootb CALSEL s_r DVDD DVSS sg13g2_nand2b_1
 xboot boot bootb DVDD DVSS sg13g2_inv_1
 xscb scb s_r CALSEL DVDD DVSS sg13g2_nand2_1
 xcals cals scb CALNEG DVDD DVSS sg13g2_nor2_1
+xcalsb calsb cals DVDD DVSS sg13g2_inv_1
 xcalx calx scb CALNEG DVDD DVSS sg13g2_nor2b_1
+xcalxb calxb calx DVDD DVSS sg13g2_inv_1
 
 * hold capacitor
 xcho cho s_r DVDD DVSS sg13g2_inv_1
@@ -43,7 +41,7 @@ xp2a p2a p2 act DVDD DVSS sg13g2_and2_1
 xcsob csob p1 rst DVDD DVSS sg13g2_nor2_1
 xcso cso csob DVDD DVSS sg13g2_inv_1
 
-* DAC
+* DAC; the decision is made before p2 rises, so each leg closes on the new decision
 xspb spb p2a dp DVDD DVSS sg13g2_nand2_1
 xsp sp spb DVDD DVSS sg13g2_inv_1
 xsnb snb p2a dn DVDD DVSS sg13g2_nand2_1
@@ -60,8 +58,9 @@ xcmb cmb cmbb DVDD DVSS sg13g2_inv_1
 
 * MDAC; each half's summing node goes to the OTA input that closes negative feedback
 xmdac AVDD AVSS VINP VINN VCALP VCALN VREFP VREFN vcmi vcmo ota_inn ota_inp OUTP OUTN
-+ boot bootb cals calx cho s_r chtcm chtin xtcm p2a cso csob sp spb sn snb sz szb rst act mdac
++ boot bootb cals calsb calx calxb cho s_r chtcm chtin xtcm p2a cso csob sp spb sn snb sz szb
++ rst act mdac
 
-* sub-ADC on the OTA outputs: its threshold network tracks in p1 and it decides as p2 starts
-xsub AVDD AVSS DVDD DVSS OUTP OUTN VREFP VREFN chtin trkb p2a f_r FVAL H L dp dn sub_adc
+* sub-ADC on the OTA outputs: its threshold network tracks in p1 and it decides as p1 ends
+xsub AVDD AVSS DVDD DVSS OUTP OUTN VREFP VREFN chtin trkb lat f_r FVAL H L dp dn sub_adc
 .ends adc_core

@@ -6,18 +6,21 @@
 * Cf's bottom plates stay on the outputs, and Ch's stay there outside the sample cycle, so in
 * normal cycles only top plates move.
 .subckt mdac AVDD AVSS VINP VINN VCALP VCALN VREFP VREFN VCMI VCMO SUMP SUMN OUTP OUTN
-+ BOOT BOOTB CALS CALX CHO CHOB CHTCM CHTIN XTCM XTIN CSO CSOB SP SPB SN SNB SZ SZB RST RSTB
++ BOOT BOOTB CALS CALSB CALX CALXB CHO CHOB CHTCM CHTIN XTCM XTIN CSO CSOB SP SPB SN SNB SZ SZB
++ RST RSTB
 
 * input sampling, bootstrapped
 xbootp AVDD AVSS VINP chbp BOOT BOOTB bootstrap_switch
 xbootn AVDD AVSS VINN chbn BOOT BOOTB bootstrap_switch
 
-* Calibration input, straight for +Vcal and crossed for -Vcal. VCAL sits within 0.07 V of mid-rail
-* and has a whole cycle to settle Ch, so an NMOS alone serves: 1u gives a few kohm at ss_cold.
-xcalsp VCALP CALS chbp AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcalsn VCALN CALS chbn AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcalxp VCALN CALX chbp AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcalxn VCALP CALX chbn AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Calibration input, straight for +Vcal and crossed for -Vcal. VCAL sits within 0.07 V of
+* mid-rail, where an NMOS alone is near off at ss_cold, so each is a transmission gate. At 4u/4u
+* it is under 28 kohm over the residue range at ss_cold (2u/4u: 49 kohm), a 17 ns time constant
+* on Ch, so Ch settles from either end of the range within 100 ns of the sample cycle.
+xcalsp VCALP chbp CALS CALSB AVDD AVSS mdac_tg wn=4u wp=4u
+xcalsn VCALN chbn CALS CALSB AVDD AVSS mdac_tg wn=4u wp=4u
+xcalxp VCALN chbp CALX CALXB AVDD AVSS mdac_tg wn=4u wp=4u
+xcalxn VCALP chbn CALX CALXB AVDD AVSS mdac_tg wn=4u wp=4u
 
 * hold capacitor, four 125 fF units a side (kT/C budget, 0.5 pF)
 xchp1 chtp chbp cap_cmim w=9.08e-6 l=9.08e-6 m=1
@@ -50,9 +53,11 @@ xxtcmn xtn XTCM VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p p
 xxtinp xtp XTIN SUMP AVSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xxtinn xtn XTIN SUMN AVSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Cs bottom plate samples the output in p1
-xcsop csp OUTP CSO CSOB AVDD AVSS mdac_tg wn=2u wp=4u
-xcson csn OUTN CSO CSOB AVDD AVSS mdac_tg wn=2u wp=4u
+* Cs bottom plate samples the output in p1. Near mid-rail at ss_cold both devices of a gate are
+* barely on and narrow ones have the higher threshold: 16u/16u gives at most 4.8 kohm over the
+* residue range (2u/4u: 49 kohm), a 2.6 ns time constant on Cs.
+xcsop csp OUTP CSO CSOB AVDD AVSS mdac_tg wn=16u wp=16u
+xcson csn OUTN CSO CSOB AVDD AVSS mdac_tg wn=16u wp=16u
 
 * DAC in p2: +Vref, -Vref, or the two bottom plates shorted for D = 0. VREFN lies 0.25 V
 * below mid-rail and VREFP as far above, so an NMOS and a PMOS alone carry them; 2u and 4u give
@@ -61,13 +66,16 @@ xdacpp csp SPB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p p
 xdacpn csn SP VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacnp csp SN VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacnn csn SNB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdacz csp csn SZ SZB AVDD AVSS mdac_tg wn=2u wp=4u
+* D = 0 short, 16u/16u as the Cs sample gates: 1.3 ns on the two Cs in series at ss_cold
+xdacz csp csn SZ SZB AVDD AVSS mdac_tg wn=16u wp=16u
 
 * OTA reset in warm-up and sample cycles
 xrstip SUMP RST VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrstin SUMN RST VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrstop OUTP VCMO RST RSTB AVDD AVSS mdac_tg wn=1u wp=2u
-xrston OUTN VCMO RST RSTB AVDD AVSS mdac_tg wn=1u wp=2u
+* Output reset, 16u/16u. In warm-up the OTA's second stage puts up to 4 uA a side into VCMO
+* through these gates, and 1u/2u left the outputs 52 mV from VCMO at ss_cold.
+xrstop OUTP VCMO RST RSTB AVDD AVSS mdac_tg wn=16u wp=16u
+xrston OUTN VCMO RST RSTB AVDD AVSS mdac_tg wn=16u wp=16u
 
 * wire loads, estimates
 cwsump SUMP 0 15f

@@ -5,8 +5,8 @@ namespace import tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set tclk [expr {1e3 / 3.0}]
 
-# Run one post script on a folder that holds the given files; returns {exit output}
-proc post {script files} {
+# Run one post script, with its arguments, on a folder that holds the given files; returns {exit output}
+proc post {script files args} {
     set folder [file join [tcltest::temporaryDirectory] [format "post_%d_%d" [pid] [clock clicks]]]
     file mkdir $folder
     dict for {name text} $files {
@@ -15,7 +15,7 @@ proc post {script files} {
         close $channel
     }
     set ::env(SIGNOFF_DIR) $folder
-    set failed [catch {exec tclsh [file join $::root scripts $script] 2>@1} output]
+    set failed [catch {exec tclsh [file join $::root scripts $script] {*}$args 2>@1} output]
     file delete -force $folder
     return [list $failed $output]
 }
@@ -199,5 +199,25 @@ test alpha-no-passn {a log without pass n fails} -body {
     dict set files logic.log [regsub {(?n)^sample \S+ passn\n} [dict get $files logic.log] ""]
     lindex [post alpha.tcl $files] 0
 } -result 1
+
+# Converter bench: the parts run on one folder, and a part that fails fails the whole
+test converter-relays {a part's figure comes through the wrapper} -body {
+    lassign [post converter.tcl [sine_case 456.0 6.0] sine] failed output
+    list $failed [expr {[figure $output fit_error_lsb] ne ""}]
+} -result {0 1}
+
+test converter-part-fails {a failing part prints no figure and leaves the others standing} -body {
+    lassign [post converter.tcl [sine_case 456.0 6.0] sine wake] failed output
+    list $failed [expr {[figure $output fit_error_lsb] ne ""}] [expr {[figure $output wake_us] ne ""}] [regexp {wake failed} $output]
+} -result {0 1 0 1}
+
+test converter-all-fail {a run where every part fails fails} -body {
+    lindex [post converter.tcl [sine_case 456.0 6.0] wake dc_transfer] 0
+} -result 1
+
+test converter-prefix {a prefix renames the figures of its part alone} -body {
+    lassign [post converter.tcl [sine_case 456.0 6.0] sine=tone_] failed output
+    list $failed [expr {[figure $output tone_fit_error_lsb] ne ""}] [expr {[figure $output fit_error_lsb] ne ""}]
+} -result {0 1 0}
 
 cleanupTests

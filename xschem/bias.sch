@@ -138,86 +138,86 @@ C {lab_pin.sym} 1060 810 0 0 {name=l69 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1060 780 0 0 {name=l70 sig_type=std_logic lab=AVSS}
 T {MDB W=2u L=0.13u ng=1} 1100 740 0 0 0.25 0.25 {}
 T {divider bottom switch, small against the string} 1100 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 780 0 0 {name=RD1 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 780 0 0 {name=RD1 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 750 0 0 {name=l71 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 1560 810 0 0 {name=l72 sig_type=std_logic lab=DA1}
-T {RD1 w=1u l=38.2u (9.9428 kohm)} 1600 740 0 0 0.25 0.25 {}
-T {divider unit, 18 equal segments for ratio accuracy} 1600 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 780 0 0 {name=RD2 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD1 w=1u l=19.1u (4.97 kohm)} 1600 740 0 0 0.25 0.25 {}
+T {divider unit, 18 equal segments; 89 kohm in all settles VCMI within 1.2 us of PD release} 1600 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 780 0 0 {name=RD2 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 750 0 0 {name=l73 sig_type=std_logic lab=DA1}
 C {lab_pin.sym} 2080 810 0 0 {name=l74 sig_type=std_logic lab=DA2}
-T {RD2 w=1u l=38.2u (9.9428 kohm)} 2120 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RD3 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD2 w=1u l=19.1u (4.97 kohm)} 2120 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RD3 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 0 {name=l75 sig_type=std_logic lab=DA2}
 C {lab_pin.sym} 0 1070 0 0 {name=l76 sig_type=std_logic lab=DA3}
-T {RD3 w=1u l=38.2u (9.9428 kohm)} 40 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 520 1040 0 0 {name=RD4 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD3 w=1u l=19.1u (4.97 kohm)} 40 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 1040 0 0 {name=RD4 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1010 0 0 {name=l77 sig_type=std_logic lab=DA3}
 C {lab_pin.sym} 520 1070 0 0 {name=l78 sig_type=std_logic lab=DA4}
-T {RD4 w=1u l=38.2u (9.9428 kohm)} 560 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=RD5 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD4 w=1u l=19.1u (4.97 kohm)} 560 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=RD5 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1010 0 0 {name=l79 sig_type=std_logic lab=DA4}
 C {lab_pin.sym} 1040 1070 0 0 {name=l80 sig_type=std_logic lab=DA5}
-T {RD5 w=1u l=38.2u (9.9428 kohm)} 1080 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 1040 0 0 {name=RD6 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD5 w=1u l=19.1u (4.97 kohm)} 1080 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1560 1040 0 0 {name=RD6 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1010 0 0 {name=l81 sig_type=std_logic lab=DA5}
 C {lab_pin.sym} 1560 1070 0 0 {name=l82 sig_type=std_logic lab=DA6}
-T {RD6 w=1u l=38.2u (9.9428 kohm)} 1600 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 1040 0 0 {name=RD7 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD6 w=1u l=19.1u (4.97 kohm)} 1600 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 1040 0 0 {name=RD7 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 1010 0 0 {name=l83 sig_type=std_logic lab=DA6}
 C {lab_pin.sym} 2080 1070 0 0 {name=l84 sig_type=std_logic lab=DA7}
-T {RD7 w=1u l=38.2u (9.9428 kohm)} 2120 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD8 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD7 w=1u l=19.1u (4.97 kohm)} 2120 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD8 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 0 {name=l85 sig_type=std_logic lab=DA7}
 C {lab_pin.sym} 0 1330 0 0 {name=l86 sig_type=std_logic lab=DA8}
-T {RD8 w=1u l=38.2u (9.9428 kohm)} 40 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 520 1300 0 0 {name=RD9 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD8 w=1u l=19.1u (4.97 kohm)} 40 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 1300 0 0 {name=RD9 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1270 0 0 {name=l87 sig_type=std_logic lab=DA8}
 C {lab_pin.sym} 520 1330 0 0 {name=l88 sig_type=std_logic lab=VREFO}
-T {RD9 w=1u l=38.2u (9.9428 kohm)} 560 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 1300 0 0 {name=RD10 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD9 w=1u l=19.1u (4.97 kohm)} 560 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1040 1300 0 0 {name=RD10 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1270 0 0 {name=l89 sig_type=std_logic lab=VREFO}
 C {lab_pin.sym} 1040 1330 0 0 {name=l90 sig_type=std_logic lab=DC1}
-T {RD10 w=1u l=38.2u (9.9428 kohm)} 1080 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 1300 0 0 {name=RD11 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD10 w=1u l=19.1u (4.97 kohm)} 1080 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1560 1300 0 0 {name=RD11 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1270 0 0 {name=l91 sig_type=std_logic lab=DC1}
 C {lab_pin.sym} 1560 1330 0 0 {name=l92 sig_type=std_logic lab=DC2}
-T {RD11 w=1u l=38.2u (9.9428 kohm)} 1600 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 1300 0 0 {name=RD12 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD11 w=1u l=19.1u (4.97 kohm)} 1600 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 1300 0 0 {name=RD12 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 1270 0 0 {name=l93 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 2080 1330 0 0 {name=l94 sig_type=std_logic lab=DC3}
-T {RD12 w=1u l=38.2u (9.9428 kohm)} 2120 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RD13 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD12 w=1u l=19.1u (4.97 kohm)} 2120 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RD13 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1530 0 0 {name=l95 sig_type=std_logic lab=DC3}
 C {lab_pin.sym} 0 1590 0 0 {name=l96 sig_type=std_logic lab=VCMI}
-T {RD13 w=1u l=38.2u (9.9428 kohm)} 40 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 520 1560 0 0 {name=RD14 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD13 w=1u l=19.1u (4.97 kohm)} 40 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 1560 0 0 {name=RD14 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1530 0 0 {name=l97 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 520 1590 0 0 {name=l98 sig_type=std_logic lab=DE1}
-T {RD14 w=1u l=38.2u (9.9428 kohm)} 560 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 1560 0 0 {name=RD15 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD14 w=1u l=19.1u (4.97 kohm)} 560 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1040 1560 0 0 {name=RD15 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1530 0 0 {name=l99 sig_type=std_logic lab=DE1}
 C {lab_pin.sym} 1040 1590 0 0 {name=l100 sig_type=std_logic lab=DE2}
-T {RD15 w=1u l=38.2u (9.9428 kohm)} 1080 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 1560 0 0 {name=RD16 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD15 w=1u l=19.1u (4.97 kohm)} 1080 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1560 1560 0 0 {name=RD16 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1530 0 0 {name=l101 sig_type=std_logic lab=DE2}
 C {lab_pin.sym} 1560 1590 0 0 {name=l102 sig_type=std_logic lab=DE3}
-T {RD16 w=1u l=38.2u (9.9428 kohm)} 1600 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 1560 0 0 {name=RD17 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD16 w=1u l=19.1u (4.97 kohm)} 1600 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 1560 0 0 {name=RD17 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 1530 0 0 {name=l103 sig_type=std_logic lab=DE3}
 C {lab_pin.sym} 2080 1590 0 0 {name=l104 sig_type=std_logic lab=DE4}
-T {RD17 w=1u l=38.2u (9.9428 kohm)} 2120 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RD18 w=1e-6 l=38.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD17 w=1u l=19.1u (4.97 kohm)} 2120 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RD18 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1790 0 0 {name=l105 sig_type=std_logic lab=DE4}
 C {lab_pin.sym} 0 1850 0 0 {name=l106 sig_type=std_logic lab=DB}
-T {RD18 w=1u l=38.2u (9.9428 kohm)} 40 1780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1820 0 0 {name=MOT l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {RD18 w=1u l=19.1u (4.97 kohm)} 40 1780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1820 0 0 {name=MOT l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1790 0 0 {name=l107 sig_type=std_logic lab=OT}
 C {lab_pin.sym} 500 1820 0 1 {name=l108 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 540 1850 0 0 {name=l109 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 540 1820 0 0 {name=l110 sig_type=std_logic lab=AVSS}
-T {MOT W=2u L=0.3u ng=1} 580 1780 0 0 0.25 0.25 {}
-T {buffer tail, one VBN unit} 580 1800 0 0 0.25 0.25 {}
+T {MOT W=4u L=0.3u ng=1} 580 1780 0 0 0.25 0.25 {}
+T {buffer tail, two VBN units: slews COC back after the kick at PD release} 580 1800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1820 0 0 {name=MOI l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 1790 0 0 {name=l111 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 1020 1820 0 1 {name=l112 sig_type=std_logic lab=VCMO}
@@ -260,44 +260,44 @@ C {lab_pin.sym} 1060 2110 0 0 {name=l133 sig_type=std_logic lab=OC}
 C {lab_pin.sym} 1060 2080 0 0 {name=l134 sig_type=std_logic lab=AVDD}
 T {MOB W=5u L=0.5u ng=1} 1100 2040 0 0 0.25 0.25 {}
 T {copies the divider-side current} 1100 2060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2080 0 0 {name=MOC l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2080 0 0 {name=MOC l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 2050 0 0 {name=l135 sig_type=std_logic lab=OC}
 C {lab_pin.sym} 1540 2080 0 1 {name=l136 sig_type=std_logic lab=OC}
 C {lab_pin.sym} 1580 2110 0 0 {name=l137 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1580 2080 0 0 {name=l138 sig_type=std_logic lab=AVSS}
-T {MOC W=5u L=1u ng=1} 1620 2040 0 0 0.25 0.25 {}
-T {same density as MOS, so OG balances at the mirror voltage} 1620 2060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2080 0 0 {name=MOD l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {MOC W=2.5u L=2u ng=1} 1620 2040 0 0 0.25 0.25 {}
+T {narrow and long, so OC and OG sit high enough that MOD stays saturated at ff_hot} 1620 2060 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2080 0 0 {name=MOD l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 2050 0 0 {name=l139 sig_type=std_logic lab=OG}
 C {lab_pin.sym} 2060 2080 0 1 {name=l140 sig_type=std_logic lab=OC}
 C {lab_pin.sym} 2100 2110 0 0 {name=l141 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2100 2080 0 0 {name=l142 sig_type=std_logic lab=AVSS}
-T {MOD W=5u L=1u ng=1} 2140 2040 0 0 0.25 0.25 {}
+T {MOD W=2.5u L=2u ng=1} 2140 2040 0 0 0.25 0.25 {}
 T {sinks the divider-side current from OG} 2140 2060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MOS l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MOS l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2310 0 0 {name=l143 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} -20 2340 0 1 {name=l144 sig_type=std_logic lab=OG}
 C {lab_pin.sym} 20 2370 0 0 {name=l145 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 20 2340 0 0 {name=l146 sig_type=std_logic lab=AVSS}
-T {MOS W=10u L=1u ng=1} 60 2300 0 0 0.25 0.25 {}
-T {wide for gm, which sets the output pole on CVCMO; sinks well over 20 uA} 60 2320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2340 0 0 {name=MOP l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {MOS W=8u L=2u ng=1} 60 2300 0 0 0.25 0.25 {}
+T {OG sits near OC with MOP alone; the warm-up load moves it by under 80 mV} 60 2320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2340 0 0 {name=MOP l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 2310 0 0 {name=l147 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 500 2340 0 1 {name=l148 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 540 2370 0 0 {name=l149 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 540 2340 0 0 {name=l150 sig_type=std_logic lab=AVDD}
-T {MOP W=5u L=0.5u ng=1} 580 2300 0 0 0.25 0.25 {}
-T {one unit, the most the buffer can source} 580 2320 0 0 0.25 0.25 {}
+T {MOP W=20u L=0.5u ng=1} 580 2300 0 0 0.25 0.25 {}
+T {four units: in warm-up the OTA draws up to 11 uA from VCMO at ff_hot} 580 2320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 2340 0 0 {name=COC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 2310 0 0 {name=l151 sig_type=std_logic lab=OG}
 C {lab_pin.sym} 1040 2370 0 0 {name=l152 sig_type=std_logic lab=OZ}
 T {COC 40x40 um (2400 fF)} 1080 2300 0 0 0.25 0.25 {}
 T {Miller capacitor; the unity-gain frequency must stay well under gm(MOS)/CVCMO} 1080 2320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 520 2600 0 0 {name=ROZ w=1e-6 l=50e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 2600 0 0 {name=ROZ w=1e-6 l=100e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2570 0 0 {name=l163 sig_type=std_logic lab=OZ}
 C {lab_pin.sym} 520 2630 0 0 {name=l164 sig_type=std_logic lab=VCMO}
-T {ROZ w=1u l=50u (13 kohm)} 560 2560 0 0 0.25 0.25 {}
-T {nulling resistor, puts the Miller zero in the left half plane} 560 2580 0 0 0.25 0.25 {}
+T {ROZ w=1u l=100u (26 kohm)} 560 2560 0 0 0.25 0.25 {}
+T {nulling resistor; its zero lifts the phase at crossover when the OTA outputs load VCMO in warm-up} 560 2580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2340 0 0 {name=MPDG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 2310 0 0 {name=l153 sig_type=std_logic lab=OG}
 C {lab_pin.sym} 1540 2340 0 1 {name=l154 sig_type=std_logic lab=PD}

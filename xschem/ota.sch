@@ -177,16 +177,6 @@ C {lab_pin.sym} 1580 1070 0 0 {name=l83 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1580 1040 0 0 {name=l84 sig_type=std_logic lab=AVSS}
 T {MPOP W=0.5u L=0.13u ng=1} 1620 1000 0 0 0.25 0.25 {}
 T {power-down pull-down, minimum size} 1620 1020 0 0 0.25 0.25 {}
-C {capa.sym} 2080 1040 0 0 {name=Cw_o1p m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 1010 0 0 {name=l85 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 2080 1070 0 0 {name=l86 sig_type=std_logic lab=AVSS}
-T {Cw_o1p 10f} 2120 1000 0 0 0.25 0.25 {}
-T {wire estimate, Miller node} 2120 1020 0 0 0.25 0.25 {}
-C {capa.sym} 0 1300 0 0 {name=Cw_outp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1270 0 0 {name=l87 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1330 0 0 {name=l88 sig_type=std_logic lab=AVSS}
-T {Cw_outp 20f} 40 1260 0 0 0.25 0.25 {}
-T {wire estimate inside the cell} 40 1280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1300 0 0 {name=M1N l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1270 0 0 {name=l89 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 500 1300 0 1 {name=l90 sig_type=std_logic lab=INN}
@@ -336,16 +326,6 @@ C {lab_pin.sym} 1580 2370 0 0 {name=l167 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1580 2340 0 0 {name=l168 sig_type=std_logic lab=AVSS}
 T {MPON W=0.5u L=0.13u ng=1} 1620 2300 0 0 0.25 0.25 {}
 T {power-down pull-down, minimum size} 1620 2320 0 0 0.25 0.25 {}
-C {capa.sym} 2080 2340 0 0 {name=Cw_o1n m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 2310 0 0 {name=l169 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 2080 2370 0 0 {name=l170 sig_type=std_logic lab=AVSS}
-T {Cw_o1n 10f} 2120 2300 0 0 0.25 0.25 {}
-T {wire estimate, Miller node} 2120 2320 0 0 0.25 0.25 {}
-C {capa.sym} 0 2600 0 0 {name=Cw_outn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 2570 0 0 {name=l171 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 0 2630 0 0 {name=l172 sig_type=std_logic lab=AVSS}
-T {Cw_outn 20f} 40 2560 0 0 0.25 0.25 {}
-T {wire estimate inside the cell} 40 2580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 2600 0 0 {name=MBP l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 2570 0 0 {name=l173 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 500 2600 0 1 {name=l174 sig_type=std_logic lab=VBP}

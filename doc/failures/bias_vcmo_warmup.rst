@@ -28,3 +28,9 @@ VCMO decoupling capacitor. The divider only sets the buffer input (VREFO) and VC
 warm-up load, VCMO is now within 6 mV of its target at the four corners, and the bias still draws
 48 uW at tt. The buffer sinks up to about 20 uA and sources 5 uA, which covers the warm-up
 current because the second stage was sized so that its PMOS side is the stronger one.
+
+Later change
+------------
+
+The buffer's sizes changed again when its loop was measured in warm-up at every corner:
+``vcmo_buffer_warmup.rst`` gives the present sizes and margins.

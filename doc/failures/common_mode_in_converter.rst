@@ -81,3 +81,9 @@ It is 18 mV low at the end of p1 in the cycle after the first sample cycle and c
 over about eight cycles. At the tt operating point the bias generator draws 48.8 uW and the OTA 329
 uW. The settling, stability and startup benches still pass at tt, ss_cold and ff_hot
 (``signoff sim signoff/donacyc.toml settling --corner tt``).
+
+Later change
+------------
+
+The buffer's sizes changed again when its loop was measured in warm-up at every corner:
+``vcmo_buffer_warmup.rst`` gives the present sizes and margins.

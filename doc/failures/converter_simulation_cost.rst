@@ -4,49 +4,44 @@ Whole-converter deck over its simulation budget
 What was seen
 -------------
 
-The first whole-converter deck ran 8 us in 551 s at tt (18,575 time points, 29.7 ms a point,
-about 770 points a cycle), against a plan of 10 ms a point and 400 points in an active cycle.
-At that rate the DC transfer bench would take over an hour at each corner. ngspice's
-``rusage`` showed 86% of the time in device loading, five Newton iterations for each accepted
-point, and 28% of the time points rejected. The points crowd into the 10 ns after each clock
-edge, where the phase generator, the retiming latches and the switch drivers switch in turn.
+The first whole-converter deck cost about 44 ms an accepted time point and 428 points in an
+active cycle, against a plan of 10 ms and 400. A full run took 30 to 60 minutes, so CI capped
+the whole-converter benches and their rows stood in ``signoff/pending``. ngspice's ``rusage``
+showed 86% of the time in device loading, five to six Newton iterations an accepted point and a
+quarter of the points rejected. Almost every point fell in six bursts of 40 to 70 points a cycle,
+about 0.5, 3.5 and 7.5 ns after the rising CLK edge and 1, 4 and 8 ns after the falling one.
 
 Cause
 -----
 
-The plan's estimate counted 20 us for each PSP transistor and time point, and about 500
-transistors. Measured here the kit-cell phase generator alone costs about 50 us a transistor
-and point, and the first deck had about 520 transistors, 268 of them in kit cells, besides
-19 rppd resistors with their own compact model.
+Each burst is a chain of switching events that the solver follows in steps of 10 to 20 ps, and
+every device is loaded at each step. The first phase generator made both edges of each phase
+through an RC delay and a delay cell, and the comparators latched on p2, so every clock edge
+started three events one after another (the clock buffers, the first phase, the second phase
+with its drivers and, at the falling edge, the decision). In a gated cycle the same clock input
+cost about 116 points, and the iteration ran 4 to 6 rounds of 18 gated cycles.
 
 Fix
 ---
 
-The transistor count was cut where no function is lost. CALSEL, CALNEG and FVAL now hold
-through a whole calibration pass, so they need no retiming latch (7 latches became 4). Each
-control that a transmission gate needs in both polarities is now made by a NAND or NOR and one
-inverter. The calibration input switches and the reference switches, whose voltages sit well
-away from mid-rail, are single NMOS or PMOS devices. This left the deck with 487
-transistors, 78 cap_cmim and 26 rppd. The three retiming latches other than RUN's open only in
-cycles that run, so a gated cycle switches little more than the clock input.
+The phase generator was rebuilt so that each edge starts fewer events. p1 now rises two gate
+delays after p2 has fallen and falls at once with CLK, so the rising edge of p1 needs no RC
+delay. The comparators latch about 0.4 ns after p1 falls, in the same burst, and decide before
+p2 closes the DAC. The delay cell behind p1 became a buffer. With the logic's iteration cut to 14
+gated cycles a round (doc/logic.rst), a calibration at tt has about 60 gated cycles instead of
+about 90.
 
-Part of the cost came from the simulator's settings. With any XSPICE device in a circuit (here
-the d_cosim instance and its bridges) ngspice cuts the truncation tolerance trtol from 7 to 1
-for the whole circuit, which multiplies the time points of every analog node. The
-whole-converter decks set ``xtrtol`` back to 7. Looser tolerances were tried and dropped (see
-the note on "timestep too small"): at reltol 1e-3 the runs either stopped or the kit latches
-lost their state. At reltol 1e-4 with Gear and xtrtol 7 the first 4 us took 129 s at tt with
-two other runs beside it, about 30 s for each simulated microsecond, against 10 s that the
-plan's 400 points of 10 ms in a 333 ns cycle allow. The remaining cost is recorded against the
-plan's budget in the README.
+Measured at tt on the first 6 us of the calibration-only bench (build/exp runs of 2026-12-21,
+reltol 1e-4, Gear, xtrtol 7, five runs side by side), the pass cycles took 310 to 350 accepted
+points against 395 to 460 for the first cut, and the run 29,704 Newton iterations against
+37,686: a fifth less. Most of the remaining points lie in three bursts: about 95 points in the
+2.5 ns after the rising edge, 80 after the falling edge and 40 when p2 rises.
 
-At that rate a whole-converter run takes 30 to 60 minutes, depending on how many runs share the
-machine (the full runs at tt of 2026-12-20 took 29 minutes for alpha and 59 for the DC
-transfer), and the rows on the whole converter need 24 such runs (four corners for three
-benches, ten mismatch samples, sine and power at tt). The first CI run on a clean clone with
-eight of them side by side reached 7 us in 7 minutes, so it would have run for several hours.
-CI therefore caps these benches at two minutes, their rows stand in ``signoff/pending``, and
-``benches/long_runs.toml`` runs them in full outside CI (``make converter``). Cutting the cost
-by the factor of three to five that CI needs is the next step: fewer kit-cell transitions a
-cycle, fewer analog devices in the comparators and bias, and shorter calibration schedules in
-the benches.
+Looser simulator settings were measured on the same 6 us: a maximum step of 50 ns saved 3% of
+the iterations, xtrtol 15 saved 14%, both together 17%, and reltol 1e-3 with both and KLU 54%.
+None is used, because each of them made the whole-converter runs stop with "timestep too small"
+within a few microseconds at one corner or another (see the note on that failure), and the
+specification's residue accuracy has not been shown with them.
+
+The whole-converter rows therefore stay expensive: the README's cost table gives the figures of
+the latest full runs, and ``signoff/pending`` keeps the cost target open.

@@ -40,3 +40,36 @@ ran through. The DC transfer run still stopped at 80.6 us with "timestep too sma
 eight calibrated conversions that it needs but before it wrote its waveforms, so the bench
 printed no figure. This failure is open. Runs at reltol 1e-4 with the default trtol of 1 never
 stopped here, at about 1.5 times the cost, and are the next setting to try.
+
+Rebuilt phase generator
+-----------------------
+
+The stops came back, more often, once the phase generator was rebuilt to cut the cost (note on
+the simulation cost). Short runs of the calibration-only deck (the first 6 to 12 us, build/exp
+runs of 2026-12-21) stopped at the start of a rising CLK ramp, at the corner of the clock
+source, or up to 0.3 ns after it, at 2.38, 3.38, 7.38, 8.05, 9.38, 11.05 and 14.38 us
+depending on the settings and the corner. ngspice named a node twice (``vrefp``) and otherwise
+reported "cause unrecorded", which it prints when the time step has been cut by the truncation
+error or by a co-simulation's request rather than by a failed Newton iteration.
+
+What the runs showed:
+
+* The first-cut deck ran the same 6 us through with the settings under which the rebuilt one
+  stopped (reltol 1e-3, xtrtol 15, a 50 ns maximum step), so the rebuilt phase generator made the
+  stops more likely.
+* The rebuilt generator let p2 fall at once with CLK through an AND of the RC-delayed and the
+  undelayed signal. With p2 taken from the RC node through two inverters again, so that both
+  of its edges are delayed, the same run went through 6 us at tt, ss_hot and ff_hot.
+* Moving the logic's output delay from 1 ns to 1.1234 ns, or the input bridge's delay from 10 ps
+  to 1 ps, also let the stopped run through, and taking the logic's clock from the buffered
+  clock instead of the pin made it stop earlier. The stops follow the timing of the logic's
+  events against the clock source's corners as much as the circuit.
+* KLU instead of Sparse did not prevent them (stops at 8.05 and 11.05 us at tt).
+* At reltol 1e-3 the slow corners stopped during the supply ramp (42 to 104 ns), with or without
+  a running clock, so reltol 1e-3 is not used.
+* The cap_cmim model's 55 mohm series resistor was ruled out: a copy of the deck without it took
+  the same points and iterations.
+
+The whole-converter decks therefore keep reltol 1e-4, Gear and xtrtol 7, and p2 takes both of
+its edges from the RC delay. The full runs at every corner are the test: the README gives the
+runs that went through and ``signoff/pending`` the ones that stopped, with the time of the stop.
