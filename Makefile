@@ -29,6 +29,37 @@ converter: build
 	signoff sim benches/long_runs.toml alpha --corner tt --out build/signoff/long_alpha & \
 	wait
 
+# Each block bench once at the crossings of the ranges, one run at a time (about an hour)
+CROSSING_BENCHES := startup pd_current comparator_delay bootstrap_track ota_gain phase_gen \
+                    sampling_cm calswitch warmup settling stability
+CROSSING_CORNERS := ff_low ss_cold_bcs ff_hot_wcs
+COMMON_MODE_CORNERS := tt tt_cm_high tt_cm_low ss_cold ss_cold_cm_high ss_cold_cm_low
+
+.PHONY: crossings
+
+# Keep going after a failed run, so that every crossing gets its line, and fail at the end
+crossings: netlists
+	@mkdir -p build/crossings
+	@rm -f build/crossings/*.log build/crossings/summary.txt
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  corners="$(CROSSING_CORNERS)"; \
+	  if [ $$bench = sampling_cm ]; then corners="$$corners $(COMMON_MODE_CORNERS)"; fi; \
+	  for corner in $$corners; do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    echo "== $$bench at $$corner, started $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	    if signoff sim benches/crossings.toml $$bench --corner $$corner \
+	      --out build/signoff/donacyc_crossings.$$bench.$$corner > $$log 2>&1; then \
+	      result=ran; \
+	    else \
+	      result="failed, see $$log"; status=1; \
+	    fi; \
+	    grep -e "^$$bench $$corner:" -e '^row ' $$log; \
+	    echo "$$bench $$corner $$result" >> build/crossings/summary.txt; \
+	    grep -e "^$$bench $$corner:" -e '^row ' $$log | sed 's/^/  /' >> build/crossings/summary.txt; \
+	  done; \
+	done; \
+	echo "== summary"; cat build/crossings/summary.txt; exit $$status
+
 build: netlists rtl layout
 
 netlists: $(NETLISTS)
@@ -65,7 +96,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout/$*
-	rm -f build/layout/$*/$*.gds
+	rm -f $@ build/layout/$*/$*.gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
 	@grep "DRC errors in Magic" build/layout/$*/magic.log
 	klayout -zz -r layout/extblock.py -rd source=build/layout/$*/$*.gds -rd target=$@

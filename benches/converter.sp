@@ -12,11 +12,12 @@ Donacyc converter: calibration, DC transfer and wake
 * Eight differential levels within +-0.95 of full scale in a mixed order, one for each
 * calibrated conversion. A level steps 20 ns after the sample cycle of its conversion has
 * ended; conversion j samples in cycle 4 + 12 (j - 1) after the commit. The last level is held
-* through power-down and wake.
+* through power-down and wake. Each table ends on a flat segment, because pwl() carries the slope
+* of its last segment on beyond it.
 .param l0=0.07 l1=-0.475 l2=0.34 l3=-0.205 l4=0.475 l5=-0.07 l6=0.205 l7=-0.34
 blevel level 0 v = pwl(v(since_commit), 0,{l0}, 1.6857,{l0}, 1.6867,{l1}, 5.6857,{l1},
 + 5.6867,{l2}, 9.6857,{l2}, 9.6867,{l3}, 13.6857,{l3}, 13.6867,{l4}, 17.6857,{l4},
-+ 17.6867,{l5}, 21.6857,{l5}, 21.6867,{l6}, 25.6857,{l6}, 25.6867,{l7})
++ 17.6867,{l5}, 21.6857,{l5}, 21.6867,{l6}, 25.6857,{l6}, 25.6867,{l7}, 1000,{l7})
 binp inp_s 0 v = {vdd/2} + v(level)/2
 binn inn_s 0 v = {vdd/2} - v(level)/2
 rinp inp_s vinp 50
@@ -24,7 +25,7 @@ rinn inn_s vinn 50
 
 * Power-down for 30 cycles from 20 ns after the rising edge that follows the eighth code's
 * strobe (cycle 102 after the commit), which drops the conversion under way
-bpd pd_s 0 v = pwl(v(since_commit), 0,0, 34.019,0, 34.020,{vdd}, 44.019,{vdd}, 44.020,0)
+bpd pd_s 0 v = pwl(v(since_commit), 0,0, 34.019,0, 34.020,{vdd}, 44.019,{vdd}, 44.020,0, 1000,0)
 rpd pd_s pd 50
 
 * The run ends half a cycle after the first strobe after the wake, 17 cycles after the release

@@ -8,7 +8,7 @@ Donacyc demonstration: calibration and three DC levels
 .option reltol=1e-4 method=gear
 
 * -0.3, +0.1 and +0.4 V differential, one for each of the first three calibrated conversions
-blevel level 0 v = pwl(v(since_commit), 0,-0.3, 1.6857,-0.3, 1.6867,0.1, 5.6857,0.1, 5.6867,0.4)
+blevel level 0 v = pwl(v(since_commit), 0,-0.3, 1.6857,-0.3, 1.6867,0.1, 5.6857,0.1, 5.6867,0.4, 1000,0.4)
 binp inp_s 0 v = {vdd/2} + v(level)/2
 binn inn_s 0 v = {vdd/2} - v(level)/2
 rinp inp_s vinp 50

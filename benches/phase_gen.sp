@@ -44,7 +44,7 @@ rpd pd_s pd 50
 vlow low_s 0 0
 rlow low_s low 50
 
-* mode bits
+* mode bits, switching in 0.2 ns as the logic's outputs do in the converter benches
 vrun run_s 0 pwl(0 0 {50n+h+e} 0 {50n+h+e+r} {vdd})
 rrun run_s run 50
 vwarm warm_s 0 pwl(0 0 {50n+h+e} 0 {50n+h+e+r} {vdd} {50n+t+h+e} {vdd} {50n+t+h+e+r} 0)

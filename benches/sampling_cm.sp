@@ -21,7 +21,7 @@ Donacyc first hold with the input common mode off mid-supply
 * falling edge, as the logic launches them: cycles 1 to 3 warm up, cycle 4 samples and cycle 5
 * holds. The hold is read 2 ns before CLK falls, while Ch's top plate is still on the OTA input,
 * and the input common mode is also read 20 ns after the hold starts.
-.param t=333.33n h=166.67n e=1n r=0.2n
+.param t=333.33n h=166.67n e=1n r=1n
 .param vid=0.4
 .csparam supply={vdd}
 .csparam t_start={50n+5*t+20n}

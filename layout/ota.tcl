@@ -39,17 +39,22 @@ set stubs {}
 set track_pitch 0.7
 
 # Devices of each row, outer to centre on the P half; the N half is drawn mirrored and MBP is
-# split into one unit on each side of MT.
+# split into one unit on each side of MT. The tracks above and below each row follow, nearest
+# first, with - for an empty slot.
+#
+# Keep VCTL1 and VCTL2 short and clear of the CMFB clocks, with an empty slot on each side of
+# their tracks and risers. 10 fF from CMBB to VCTL2 kicked the output common mode by 20 mV at each
+# phase edge, and with the Cs bottom plates shorted (D = 0) that mode takes over 100 ns to recover.
 # Each entry: name model w l nf {drain gate source} orientation, where u sends drains up and
 # sources down, d the reverse, and a sends every terminal up (dummies).
 set rows {
     switches {
         side {
             {MPOP sg13_lv_nmos 0.5 0.13 1 {O1P PD AVSS} u}
-            {SB4P sg13_lv_nmos 1 0.13 1 {RAP CMB VCTL1} u}
+            {SB4P sg13_lv_nmos 1 0.13 1 {RAP CMB VCTL1} d}
             {SB3P sg13_lv_nmos 1 0.13 1 {LAP CMB O1P} u}
             {SA3P sg13_lv_nmos 1 0.13 1 {LAP CMA RAP} u}
-            {SB2P sg13_lv_nmos 1 0.13 1 {R2P CMB VCTL2} u}
+            {SB2P sg13_lv_nmos 1 0.13 1 {R2P CMB VCTL2} d}
             {SA2P sg13_lv_nmos 1 0.13 1 {R2P CMA VBN} u}
             {SB1NP sg13_lv_nmos 1 0.13 1 {L2P CMB OUTP} u}
             {SA1NP sg13_lv_nmos 1 0.13 1 {L2P CMA VCMO} u}
@@ -57,12 +62,12 @@ set rows {
         centre {
             {MPC1 sg13_lv_nmos 0.5 0.13 1 {VCTL1 PD AVSS} u 0}
             {MB sg13_lv_nmos 2 0.3 2 {VBNC GB AVSS} u 0}
-            {MDUM sg13_lv_nmos 1 0.13 1 {VCTL1 CMBB VCTL1} u 1}
+            {MDUM sg13_lv_nmos 1 0.13 1 {VCTL1 CMBB VCTL1} a 1}
             {MPC2 sg13_lv_nmos 0.5 0.13 1 {VCTL2 PD AVSS} u 1}
         }
         tap {ptap below AVSS}
-        above {{O1P O1N} {RAP RAN} {LAP LAN} {R2P R2N} {L2P L2N} PD CMB CMA VCTL1 VBNC GB CMBB VCTL2}
-        below {AVSS VCTL1 {O1P O1N} {RAP RAN} VCTL2 VBN {OUTP OUTN} VCMO}
+        above {{O1P O1N} {LAP LAN} {R2P R2N} {L2P L2N} PD CMB CMA CMBB AVSS GB - VCTL1 - VBNC - VCTL2}
+        below {VBN AVSS VCMO {O1P O1N} {RAP RAN} {R2P R2N} {OUTP OUTN}}
     }
     nmos {
         side {
@@ -79,7 +84,7 @@ set rows {
             {DN2 sg13_lv_nmos 8 0.3 1 {AVSS AVSS AVSS} a 1}
         }
         tap {ptap below AVSS}
-        above {{OUTP OUTN} {O1P O1N} VCTL2 VBNC NCP NCN VCTL1 AVSS}
+        above {{OUTP OUTN} {O1P O1N} VBNC - VCTL2 - AVSS - VCTL1 - NCP NCN}
         below {AVSS {O1P O1N}}
     }
     pmos {
@@ -94,7 +99,7 @@ set rows {
             {MT sg13_lv_pmos 10 0.5 8 {TAIL VBP AVDD} u 0}
         }
         tap {ntap below AVDD}
-        above {{L2P L2N} CMBB CMAB {OUTP OUTN} VBP AVSS {D1P D1N} VBNC TAIL}
+        above {CMBB CMAB {L2P L2N} AVSS VBP {OUTP OUTN} {D1P D1N} VBNC TAIL}
         below {{OUTP OUTN} VCMO AVDD {O1P O1N}}
     }
     input {
@@ -172,7 +177,10 @@ foreach {row spec} $rows {
     set count [llength $below]
     set first_track [expr {$y + 0.6}]
     for {set index 0} {$index < $count} {incr index} {
-        dict set tracks $row below [lindex $below [expr {$count - 1 - $index}]] [expr {$first_track + $index * $track_pitch}]
+        set entry [lindex $below [expr {$count - 1 - $index}]]
+        if {$entry ne "-"} {
+            dict set tracks $row below $entry [expr {$first_track + $index * $track_pitch}]
+        }
     }
     set y [expr {$first_track + ($count - 1) * $track_pitch + 0.9}]
     lassign [dict get $spec tap] tap_type tap_side tap_net
@@ -237,7 +245,9 @@ foreach {row spec} $rows {
     set first_track [expr {$y + 0.6}]
     set index 0
     foreach entry $above {
-        dict set tracks $row above $entry [expr {$first_track + $index * $track_pitch}]
+        if {$entry ne "-"} {
+            dict set tracks $row above $entry [expr {$first_track + $index * $track_pitch}]
+        }
         incr index
     }
     set y [expr {$first_track + ([llength $above] - 1) * $track_pitch + 0.6}]
@@ -303,14 +313,16 @@ dict for {row bounds} $row_bounds {
     set block_left [expr {min($block_left, [lindex $bounds 0] - 0.6)}]
 }
 set block_left [expr {min($block_left, -(-$chain_left + 3.0) - 2.0)}]
-set risers {AVSS TAIL VCMO GB VBNC CMBB VCTL2 VCTL1 ZP D1P R2P L2P LAP RAP OUTP O1P}
+set risers {CMBB TAIL VCMO GB VBNC - VCTL2 - AVSS - VCTL1 - ZP D1P R2P L2P LAP RAP OUTP O1P}
 set riser_pitch 1.2
 set riser_x {}
 set index 0
 foreach net $risers {
     set x [expr {$block_left - 1.0 - $index * $riser_pitch}]
-    dict set riser_x $net -1 $x
-    dict set riser_x [other $net] 1 [expr {-$x}]
+    if {$net ne "-"} {
+        dict set riser_x $net -1 $x
+        dict set riser_x [other $net] 1 [expr {-$x}]
+    }
     incr index
 }
 set spine_left [expr {$block_left - 1.0 - $index * $riser_pitch}]
@@ -325,11 +337,11 @@ proc half_of {net} {
 
 # Capacitor columns outside the spines, mirrored. Each: name w {top bottom}.
 set caps {
-    {CCP 30.5 {ZP OUTP}}
-    {C1P 10 {OUTP VCTL2}}
-    {C2P 6 {L2P R2P}}
     {C1AP 7.1 {O1P VCTL1}}
+    {C1P 10 {OUTP VCTL2}}
     {C2AP 5 {LAP RAP}}
+    {C2P 6 {L2P R2P}}
+    {CCP 30.5 {ZP OUTP}}
 }
 set cap_edge [expr {$spine_left - 3.5}]
 set cap_y 2.0
@@ -413,16 +425,20 @@ dict for {row halves} $tracks {
         dict for {entry ty} $entries {
             set taken {}
             foreach net $entry {
-                if {![dict exists $spans [list $row $half $net]]} {
-                    error "track $net in $row $half has no stub"
+                # A track with no stub is a shield between its risers
+                set xs {}
+                if {[dict exists $spans [list $row $half $net]]} {
+                    set xs [dict get $spans [list $row $half $net]]
                 }
-                set xs [dict get $spans [list $row $half $net]]
                 set sides [expr {[half_of $net] == 0 ? {-1 1} : [half_of $net]}]
                 foreach side $sides {
                     if {[dict exists $riser_x $net $side]} {
                         lappend xs [dict get $riser_x $net $side]
                         dict lappend reaches $net $ty
                     }
+                }
+                if {[llength $xs] < 2} {
+                    error "track $net in $row $half has nothing to join"
                 }
                 set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
                 set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]

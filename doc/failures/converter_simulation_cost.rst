@@ -24,24 +24,28 @@ cost about 116 points, and the iteration ran 4 to 6 rounds of 18 gated cycles.
 Fix
 ---
 
-The phase generator was rebuilt so that each edge starts fewer events. p1 now rises two gate
-delays after p2 has fallen and falls at once with CLK, so the rising edge of p1 needs no RC
-delay. The comparators latch about 0.4 ns after p1 falls, in the same burst, and decide before
-p2 closes the DAC. The delay cell behind p1 became a buffer. With the logic's iteration cut to 14
-gated cycles a round (doc/logic.rst), a calibration at tt has about 60 gated cycles instead of
-about 90.
+The phase generator was rebuilt so that each edge starts fewer events. p1 falls at once with CLK
+and rises two gate delays after p2 has fallen, with a buffer where the first cut had a delay
+cell. The comparators latch about 0.4 ns after p1 falls, in the same burst, and decide before
+p2 closes the DAC, so the decision no longer makes a burst of its own at p2. p2 keeps an RC delay
+on both of its edges (see the note on "timestep too small" for why not on one alone). The logic's
+iteration takes 14 gated cycles a round instead of 18 (doc/logic.rst).
 
-Measured at tt on the first 6 us of the calibration-only bench (build/exp runs of 2026-12-21,
-reltol 1e-4, Gear, xtrtol 7, five runs side by side), the pass cycles took 310 to 350 accepted
-points against 395 to 460 for the first cut, and the run 29,704 Newton iterations against
-37,686: a fifth less. Most of the remaining points lie in three bursts: about 95 points in the
-2.5 ns after the rising edge, 80 after the falling edge and 40 when p2 rises.
+The full converter run at ss_hot of 2026-12-21 (README, cost table) took a median of 316
+accepted points in a calibration cycle against 428, 108 in a gated cycle against 116, and 40.1
+ms a point, 45 minutes for the whole run with four to eight runs side by side. That is a quarter
+less a cycle, far from the factor of three to five that CI needs.
 
-Looser simulator settings were measured on the same 6 us: a maximum step of 50 ns saved 3% of
-the iterations, xtrtol 15 saved 14%, both together 17%, and reltol 1e-3 with both and KLU 54%.
-None is used, because each of them made the whole-converter runs stop with "timestep too small"
-within a few microseconds at one corner or another (see the note on that failure), and the
-specification's residue accuracy has not been shown with them.
+Looser simulator settings were measured on the first 6 us of the calibration-only bench at tt
+(build/exp runs of 2026-12-21): a maximum step of 50 ns saved 3% of the Newton iterations,
+xtrtol 15 saved 14%, both together 17%, and reltol 1e-3 with both and KLU 54%. None is used,
+because each of them made the whole-converter runs stop with "timestep too small" at one corner
+or another, and at reltol 1e-3 a kit latch lost its state (note on "timestep too small").
 
-The whole-converter rows therefore stay expensive: the README's cost table gives the figures of
-the latest full runs, and ``signoff/pending`` keeps the cost target open.
+The whole-converter rows therefore stay expensive, CI caps their runs, and ``signoff/pending``
+keeps the cost targets open. What is left to try: fewer transistors switching at the edges (one
+set of track and hold drivers for both comparators, latches without reset), an iteration that
+converges in fewer rounds (a real-number model of the iteration, run while the logic was
+reworked, gave about three rounds for a two-dimensional Newton step against 5.8 for the
+fixed-point map, at about nine more multiplier cycles a round), and whole-converter runs that
+share their calibration.

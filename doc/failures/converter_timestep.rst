@@ -70,6 +70,20 @@ What the runs showed:
 * The cap_cmim model's 55 mohm series resistor was ruled out: a copy of the deck without it took
   the same points and iterations.
 
+* At reltol 1e-3 the kit latch that retimes FORCE lost its state in one 0.6 ns step across a
+  clock edge with its gate closed (ff_hot), so the DAC took the comparator's decision at the end
+  of a forced cycle and pass 0's first residue came out at 0.193 V instead of 0.247 V. The same
+  edge at reltol 1e-4 kept the latch's state. Looser settings are therefore not only fragile but
+  wrong here.
+* With the logic's output delay at 5 ns the tt run at reltol 1e-3 passed the edge where it had
+  stopped, but the slow corners still stopped in the supply ramp at the same instants, so that
+  stop does not come from the co-simulation.
+
 The whole-converter decks therefore keep reltol 1e-4, Gear and xtrtol 7, and p2 takes both of
-its edges from the RC delay. The full runs at every corner are the test: the README gives the
-runs that went through and ``signoff/pending`` the ones that stopped, with the time of the stop.
+its edges from the RC delay. With these settings the full runs of 2026-12-21 (README) went
+through at ss_hot, ss_cold and ff_hot, and stopped at tt: the converter bench at 15.88 us and
+the sine bench at 57.55 us, each 0.2 to 0.4 ns after a falling CLK corner, "cause unrecorded".
+The cause is not found: the stops sit at the clock source's corners and move with the
+co-simulation's delays, which points at the timing of the logic's events against the analog
+steps, but no run has shown it directly. This failure is open and listed in
+``signoff/pending``.
