@@ -32,9 +32,11 @@ on both of its edges (see the note on "timestep too small" for why not on one al
 iteration takes 14 gated cycles a round instead of 18 (doc/logic.rst).
 
 The full converter run at ss_hot of 2026-12-21 (README, cost table) took a median of 316
-accepted points in a calibration cycle against 428, 108 in a gated cycle against 116, and 40.1
-ms a point, 45 minutes for the whole run with four to eight runs side by side. That is a quarter
-less a cycle, far from the factor of three to five that CI needs.
+accepted points in a calibration cycle against 428, 108 in a gated cycle against 116, and 43.7
+ms a point, 50 minutes for the whole run with four to eight runs side by side. That is a quarter
+less a cycle, far from the factor of three to five that CI needs. The iteration took 112 gated
+cycles, not the 57 to 71 that the logic's own tests give for its loops, so the circuit's alpha
+and beta (1.9925 and 1.0076 at ss_hot) take eight rounds to settle.
 
 Looser simulator settings were measured on the first 6 us of the calibration-only bench at tt
 (build/exp runs of 2026-12-21): a maximum step of 50 ns saved 3% of the Newton iterations,

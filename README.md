@@ -7,13 +7,15 @@ decisions, and the macro powers down between bursts and wakes on a fixed schedul
 1.08 to 1.32 V over -40 to 125 C, with sg13_lv devices, cap_cmim capacitors and rppd resistors.
 
 What is proven today, and how: every block row of the specification and of the project is met
-on the schematic at all four corners (tt, ss_hot, ss_cold, ff_hot), in the sign-off run that CI
-makes. The OTA and the capacitor pair are drawn, pass DRC and LVS, and settle within the
-specification's 70 ns extracted at every corner, in their own configuration. The whole
-converter calibrates, converts and wakes on transistors at every corner, but only in full runs
-outside CI (RESULTS_SUMMARY), because one run takes one to two hours: CI caps those runs and
-their rows stand in `signoff/pending`. The real-number model, the logic bench and the logic's
-routed flow are not built yet. Nothing is signed off: the sign-off ends SIGNOFF OPEN.
+at all four corners (tt, ss_hot, ss_cold, ff_hot) in the sign-off run that CI makes, with the
+OTA and the capacitor pair extracted from their layouts and the other cells from their
+schematics. The drawn core passes DRC and LVS and settles within the specification's 70 ns
+extracted at every corner. The whole converter calibrates, converts its eight DC levels and
+wakes within the specification's limits at ss_hot, ss_cold and ff_hot on the schematic, but
+only in full runs outside CI, because a run takes 45 to 90 minutes: CI caps those runs and their
+rows stand in `signoff/pending`. At tt the full runs stop with "timestep too small" before they
+end. The real-number model, the logic bench and the logic's routed flow are not built yet.
+Nothing is signed off: the sign-off ends SIGNOFF OPEN.
 
 ```
                      +-------------------+        +--------------------------+
@@ -64,20 +66,28 @@ signoff/mdac_core.toml` on the same day.
 | decision_window (project), window_ns (ns) | at least 1.5 | 2.41 | 3.70 | 4.01 | 1.73 | met |
 | decision_before_dac (project), dac_margin_ns (ns) | at least 0.5 | 1.85 | 2.80 | 3.13 | 1.32 | met |
 
-The whole-converter rows come from the full runs of `benches/long_runs.toml` (`make converter`),
-schematic, started on 2026-12-21 with the circuit of this commit. CI caps the same decks at two
-minutes, so in CI they are not measured and stand in `signoff/pending`.
+The whole-converter rows come from full runs of `benches/long_runs.toml` (`signoff sim
+benches/long_runs.toml converter --corner C`, the decks that CI caps) started on 2026-12-21 with
+the circuit of this commit, all cells from their schematics, four runs side by side. In CI they
+are not measured and stand in `signoff/pending`.
 
 | whole-converter row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dc_transfer, inl_max_lsb (LSB) | at most 2 | CV_INL | pending in CI |
-| alpha_error, alpha_error_pct (%) | at most 0.2 | CV_ALPHA | pending in CI |
-| wake, wake_us (us) | at most 6 | CV_WAKE | pending in CI |
-| sine_tt, fit_error_lsb (LSB) | at most 2 | SINE_FIT | (tt only) | | | pending in CI |
-| active_power, active_mw (mW) | at most 1.7 | SINE_POWER | (tt only) | | | pending in CI |
+| dc_transfer, inl_max_lsb (LSB) | at most 2 | stopped | 0.430 | 0.634 | 0.306 | met outside CI where run, pending |
+| alpha_error, alpha_error_pct (%) | at most 0.2 | stopped | 0.0373 | 0.0573 | 0.0325 | met outside CI where run, pending |
+| wake, wake_us (us) | at most 6 | stopped | 5.65 | 5.65 | 5.65 | met outside CI where run, pending |
+| sine_tt, fit_error_lsb (LSB) | at most 2 | stopped | (tt only) | | | pending |
+| active_power, active_mw (mW) | at most 1.7 | stopped | (tt only) | | | pending |
 | alpha_error_mismatch (%) | at most 0.2 in 10 samples | not run in full | | | | pending |
 
-CALIBRATION_SENTENCE
+At tt the converter run stopped at 15.88 us, in the iteration, and the sine run at 57.55 us,
+after the commit (alpha 1.996547, beta 1.009490) and one conversion; a converter run with the
+KLU solver instead of Sparse, outside the configurations, went further and stopped at 68.88 us
+after three codes (584, 22 and 863 for 0.07, -0.475 and 0.34 V). Each stop came 0.2 to 0.4 ns
+after a clock corner (`doc/failures/converter_timestep.rst`). The calibrations committed alpha
+1.992537 and beta 1.007638 at ss_hot, 1.999023 and 1.018715 at ss_cold, and 1.990468 and
+1.002582 at ff_hot. At ss_hot the eight levels gave 584, 22, 863, 300, 1002, 440, 724 and 161 on a best-fit
+line of 512.00 + 1032.05 codes/V (ff_hot: 1025.57 codes/V).
 
 The rows on the real-number model (sndr, sndr_stretch, model_agreement), the logic bench and the
 logic's OpenROAD flow (flow_routing, flow_setup, flow_hold) are not built yet; `signoff/pending`
@@ -205,23 +215,27 @@ generator and its retiming latches, the rest in the drivers, the decode and the 
 looser settings are not used. The plan's budget was 300 CPU minutes for the whole sign-off, 400
 accepted time points in an active cycle and 30 in a gated one.
 
-The figures below come from ngspice's `rusage` and `scripts/cost.tcl` in the full converter run
-at ss_hot of 2026-12-21 (`signoff sim benches/long_runs.toml converter --corner ss_hot`), with
-four to eight runs sharing the eight cores. CPU time is about the wall time, since each ngspice
-run has one thread.
+The figures below come from ngspice's `rusage` and `scripts/cost.tcl` in the full converter
+runs of 2026-12-21 (`signoff sim benches/long_runs.toml converter --corner C`), with four to
+eight runs sharing the eight cores. CPU time is about the wall time, since each ngspice run has
+one thread.
 
-| quantity | first cut (2026-12-20, tt) | this circuit (2026-12-21, ss_hot) | plan's budget |
-|---|---|---|---|
-| accepted points in an active cycle (median of the calibration passes) | 428 | 316 | 400 |
-| accepted points in a gated cycle (median of the iteration) | 116 | 108 | 30 |
-| gated cycles of the iteration | about 90 | 112 | |
-| ms an accepted point | 44 | 40.1 | 10 |
-| Newton iterations, and ms each | | 364,173 at 7.4 ms | |
-| CPU time of the converter run (103 us simulated) | | 45 min | |
+| quantity | first cut (2026-12-20, tt) | ss_hot (2026-12-21) | ff_hot (2026-12-21) | plan's budget |
+|---|---|---|---|---|
+| accepted points in an active cycle (median of the calibration passes) | 428 | 316 | 332 | 400 |
+| accepted points in a gated cycle (median of the iteration) | 116 | 108 | 117 | 30 |
+| gated cycles of the iteration | about 90 | 112 | 112 | |
+| ms an accepted point | 44 | 43.7 | 44.0 | 10 |
+| accepted and rejected points | | 68,231 and 23,960 | 71,890 and 25,126 | |
+| Newton iterations, and ms each | | 368,099 at 8.1 ms | 391,804 at 8.1 ms | |
+| CPU time of the converter run (about 103 us simulated) | | 50 min | 53 min | |
 
-A whole-converter run therefore takes 45 minutes to two hours, against the 30 minutes that CI
-needs, and the whole sign-off with every whole-converter run in full would take about 500 CPU
-minutes (four converter runs, the sine run and ten calibration-only runs of about 25 minutes).
-So CI caps these runs at two minutes: the sign-off run of CI (`make check` on a clean clone)
-takes CI_TIME, and the whole-converter rows stand in `signoff/pending` until the cost comes
-down.
+A whole-converter run therefore takes 45 to 90 minutes, against the 30 minutes that CI needs,
+and the whole sign-off with every whole-converter run in full would take about 500 CPU minutes
+(four converter runs, the sine run and ten calibration-only runs of about 25 minutes) against the
+300 of the plan. So CI caps these runs at two minutes, and `make check` on a clean clone takes
+well under the 60 minutes asked of it (the run of this commit is named in the change's notes),
+while the whole-converter rows stand in `signoff/pending` until the cost comes down.
+`make` (calibration and three levels at tt) was not timed on this circuit; from the runs above
+it needs about 25 minutes against the 15 asked of it, and the full runs at tt stopped before
+their end, as `make`'s run may too.
