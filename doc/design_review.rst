@@ -159,7 +159,7 @@ pending, and the matching row stands in ``signoff/pending``.
      - Margin on settling
      - Both are 16u/16u. The settling bench carries the MDAC's own switches and D = 0 short,
        loaded by both comparators (doc/failures/mdac_midrail_switches.rst).
-     - settling, every corner (48.1 ns at ss_cold)
+     - settling, every corner (57.3 ns at ss_cold, OTA and capacitor pair extracted)
    * - F7
      - The DAC switches opened with p2a, which also latched the comparators, so each p2 started
        on the previous decision.
@@ -172,4 +172,4 @@ pending, and the matching row stands in ``signoff/pending``.
      - A loop can oscillate unseen at a corner
      - The limits hold stability_buffer. The buffer was rebuilt when its warm-up loop failed at
        ff_hot.
-     - stability_buffer, every corner (76.2 degrees at tt)
+     - stability_buffer, every corner (75.6 degrees at tt, the least)

@@ -30,8 +30,8 @@ xlforce FORCE_R FORCE gate_mode run_r DVDD DVSS sg13g2_dlhrq_1
 xact ACT SAMPLE_R WARM_R DVDD DVSS sg13g2_nor2_1
 xrst RST ACT DVDD DVSS sg13g2_inv_1
 
-* p1 rises two gate delays after p2 has fallen and falls at once with CLK; p1 trails p1e by a
-* buffer, so top plates open before bottom plates
+* p1e rises a buffer and a gate after p2 has fallen and falls at once with CLK; p1 trails p1e
+* by a buffer, so top plates open before bottom plates
 xp2late p2_late P2 DVDD DVSS sg13g2_buf_1
 xa1 P1E clkb p2_late runb DVDD DVSS sg13g2_nor3_2
 xp1 P1 P1E DVDD DVSS sg13g2_buf_2
@@ -42,9 +42,9 @@ xlatd lat_d P1 DVDD DVSS sg13g2_dlygate4sd3_1
 xlat LAT lat_d RST DVDD DVSS sg13g2_nor2_1
 
 * p2 rises after the decision: an rppd and cap_cmim delay both of its edges. 10 kohm and 150 fF
-* give the comparators about 1.8 ns at tt and 2.8 ns at ss_cold from LAT to p2, against a
-* decision of 1.1 ns at 1 mV at ss_cold. An AND of the delayed and the undelayed signal, which
-* let p2 fall at once, made the whole converter stop with "timestep too small" at rising edges.
+* give the comparators 1.7 ns (ff_hot) to 4.0 ns (ss_cold) from LAT to p2, against a decision
+* of 1.1 ns at 1 mV at ss_cold. An AND of the delayed and the undelayed signal, which let p2
+* fall at once, stopped short converter runs with "timestep too small" where this form ran on.
 xa2 a2 clkd lat_d runb DVDD DVSS sg13g2_nor3_1
 xr2 a2 d2 DVSS rppd w=0.5e-6 l=19e-6 m=1 b=0
 xc2 d2 DVSS cap_cmim w=10e-6 l=10e-6 m=1

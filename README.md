@@ -97,7 +97,7 @@ lists each open item with its reason.
 
 ![OTA layout](doc/img/ota_layout.png) ![capacitor pair layout](doc/img/mdac_cap_layout.png)
 
-The OTA (170 x 101 um, 18,812 um2) and the capacitor pair (92 x 77 um, 7,113 um2) are drawn by
+The OTA (18,812 um2) and the capacitor pair (7,113 um2, areas from signoff's LVS) are drawn by
 `layout/ota.tcl` and `layout/mdac_cap.tcl` in Magic. `signoff run signoff/mdac_core.toml` of
 2026-12-21 ended SIGNOFF PASS: no DRC error in the kit's deck, LVS matched (54 devices in the
 OTA, 16 in the pair), the planted missing via was caught by LVS, and the settling figures above
