@@ -233,9 +233,10 @@ one thread.
 A whole-converter run therefore takes 45 to 90 minutes, against the 30 minutes that CI needs,
 and the whole sign-off with every whole-converter run in full would take about 500 CPU minutes
 (four converter runs, the sine run and ten calibration-only runs of about 25 minutes) against the
-300 of the plan. So CI caps these runs at two minutes, and `make check` on a clean clone takes
-well under the 60 minutes asked of it (the run of this commit is named in the change's notes),
-while the whole-converter rows stand in `signoff/pending` until the cost comes down.
+300 of the plan. So CI caps these runs at two minutes: `make check` on a clean clone of
+bf40e53 (2026-12-21, `CI=true bash .ci/run` with no HOME) took 22 minutes and 122 CPU minutes,
+ended SIGNOFF OPEN for donacyc and SIGNOFF PASS for mdac_core, and exited 0. The
+whole-converter rows stand in `signoff/pending` until the cost comes down.
 `make` (calibration and three levels at tt) was not timed on this circuit; from the runs above
 it needs about 25 minutes against the 15 asked of it, and the full runs at tt stopped before
 their end, as `make`'s run may too.
