@@ -52,7 +52,7 @@ signoff/mdac_core.toml` on the same day.
 | startup, ratio | at least 0.98 | 0.999997 | 0.999998 | 0.999949 | 0.999998 | met |
 | pd_current, idd_ua (uA) | at most 5 at ff_hot | | | | 1.66 | met |
 | logic_reset, unknown outputs | 0 | 0 (Icarus, no corner) | | | | met |
-| offset_high, sigma of 30 samples (mV) | at most 10 (stretch) | 6.78 | | | | met (comparator unchanged since the CI run of eaaeb22) |
+| offset_high, sigma of 30 samples (mV) | at most 10 (stretch) | 6.78 | | | | met (CI run of bf40e53) |
 | offset_low, sigma of 30 samples (mV) | at most 10 (stretch) | 6.62 | | | | met (as above) |
 | calswitch_error (project), error_uv (uV) | at most 50 | 0.027 | 3.82 | 1.33 | 0.92 | met |
 | bootstrap_gate_stress (project), vgs_max_v (V) | at most 1.65 | 1.396 | 1.270 | 1.284 | 1.472 | met |
@@ -208,7 +208,7 @@ checks behind the project rows are described in `doc/block_checks.rst`.
 
 ## Simulation cost
 
-The whole-converter deck holds 499 transistors (142 of them in the kit cells of the phase
+The whole-converter deck holds 499 transistors (counted in the deck of the ss_hot run below) (142 of them in the kit cells of the phase
 generator and its retiming latches, the rest in the drivers, the decode and the analog blocks),
 77 cap_cmim and 25 rppd. It runs at reltol 1e-4 with Gear and xtrtol 7;
 `doc/failures/converter_simulation_cost.rst` and `doc/failures/converter_timestep.rst` say why
