@@ -8,6 +8,9 @@ Donacyc converter: calibration alone
 * xtrtol keeps the usual truncation tolerance that ngspice would cut to 1 for the d_cosim and
 * bridge devices.
 .option reltol=1e-4 method=gear
+* The largest time step is 2 ns (the tran step): with 10 ns, runs stopped with "timestep too
+* small" where a long step had landed just before a clock edge (note on the converter's
+* time step in doc/failures).
 
 * input idle at mid-scale; the calibration samples VCAL
 vinp inp_s 0 {vdd/2}
@@ -24,7 +27,7 @@ save v(xadc.xcore.outp) v(xadc.xcore.outn) v(since_commit) v(cal_err)
 set xtrtol=7
 stop when v(since_commit) > 0.2
 stop when v(cal_err) > 0.6
-tran 10n 70u uic
+tran 2n 75u uic
 rusage all
 wrdata vout.dat v(xadc.xcore.outp)-v(xadc.xcore.outn)
 .endc

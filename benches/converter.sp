@@ -8,6 +8,9 @@ Donacyc converter: calibration, DC transfer and wake
 * xtrtol keeps the usual truncation tolerance that ngspice would cut to 1 for the d_cosim and
 * bridge devices.
 .option reltol=1e-4 method=gear
+* The largest time step is 2 ns (the tran step): with 10 ns, runs stopped with "timestep too
+* small" where a long step had landed just before a clock edge (note on the converter's
+* time step in doc/failures).
 
 * Eight differential levels within +-0.95 of full scale in a mixed order, one for each
 * calibrated conversion. A level steps 20 ns after the sample cycle of its conversion has
@@ -34,7 +37,7 @@ save v(vinp) v(vinn) v(xadc.xcore.outp) v(xadc.xcore.outn) v(since_commit) v(cal
 set xtrtol=7
 stop when v(since_commit) > 49.9
 stop when v(cal_err) > 0.6
-tran 10n 130u uic
+tran 2n 130u uic
 rusage all
 wrdata vin.dat v(vinp)-v(vinn)
 wrdata vout.dat v(xadc.xcore.outp)-v(xadc.xcore.outn)

@@ -8,6 +8,9 @@ Donacyc converter: calibrated conversion of a sine and active power
 * xtrtol keeps the usual truncation tolerance that ngspice would cut to 1 for the d_cosim and
 * bridge devices.
 .option reltol=1e-4 method=gear
+* The largest time step is 2 ns (the tran step): with 10 ns, runs stopped with "timestep too
+* small" where a long step had landed just before a clock edge (note on the converter's
+* time step in doc/failures).
 .csparam supply={vdd}
 
 * -1 dBFS tone at 116.76 kHz: 0.4456 V differential peak on a 0.5 V full scale
@@ -26,7 +29,7 @@ save v(vinp) v(vinn) v(since_commit) v(cal_err) v(xadc.xcore.s_r) i(vavdd) i(vdv
 set xtrtol=7
 stop when v(since_commit) > 33.9
 stop when v(cal_err) > 0.6
-tran 10n 110u uic
+tran 2n 110u uic
 rusage all
 wrdata vin.dat v(vinp)-v(vinn)
 meas tran start when v(since_commit)=4.34

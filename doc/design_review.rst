@@ -24,15 +24,15 @@ pending, and the matching row stands in ``signoff/pending``.
      - A fault escapes its row
      - A third pass at -Vcal gives alpha = 2 * (Dres_0 - Dres_n), which takes the offset out of
        beta. The logic bench checks beta and the codes of known DC levels.
-     - the converter bench's DC transfer (pending: capped in CI, full runs outside it); logic bench and the
-       planted alpha-update fault (pending)
+     - the converter bench's DC transfer, every corner in CI (0.430 to 0.883 LSB); logic bench and
+       the planted alpha-update fault (pending)
    * - R2
      - Timing the wake from PD release to VALID reads 5.67 us even with a dead OTA, because the
        count of 17 cycles is fixed.
      - Row passes while the product fails
      - The wake figure runs to the first VALID whose code is within 1 LSB of the steady-state
        code of the same input, after calibration and 10 us of power-down.
-     - the converter bench's wake (pending: capped in CI, full runs outside it)
+     - the converter bench's wake, every corner in CI (5.635 us)
    * - R3
      - A phase-margin budget of 60 degrees in hold equals the limit, and corners move the margin
        by 2 to 3 degrees.
@@ -87,14 +87,17 @@ pending, and the matching row stands in ``signoff/pending``.
        at ss_cold.
      - Margin on alpha in mismatch
      - The third pass is -Vcal with the same common mode. VCMI is set near 0.28 * AVDD.
-     - alpha and alpha_error_mismatch (pending: capped in CI)
+     - alpha_error, every corner in CI (at most 0.035%); alpha_error_mismatch (pending: capped in
+       CI, and over the limit in seven of the nine mismatch samples that ran outside CI,
+       doc/failures/calibration_input_mismatch.rst)
    * - R11
      - The cost estimate left out the kit-cell drivers, the calibration inside the wake bench and
        the fault reruns: about 280 CPU minutes, over CI's limit on two cores.
      - CI limit at risk
      - Budget of 200 CPU minutes, 400 points in an active cycle and 30 in a gated one, devices
        counted on the first whole deck.
-     - CPU table in the README; the whole-converter runs are over budget, and CI caps them
+     - CPU table in the README; the whole-converter runs are over budget, and CI caps the ten
+       calibration-only runs
    * - R12
      - A DC-gain budget of 66 dB minimum with less than 0.03% variation over the swing
        contradicts itself.
@@ -124,7 +127,7 @@ pending, and the matching row stands in ``signoff/pending``.
      - Margin on INL at the hot corners
      - No OTA change yet. The gain at 0, +-0.25 and +-0.5 V per side is recorded at every corner
        (ota_gain, doc/block_checks.rst), for the model to take.
-     - ota_gain outside CI; converter inl_max_lsb at ss_hot and ff_hot (pending, capped in CI)
+     - ota_gain outside CI; converter inl_max_lsb in CI (0.430 LSB at ss_hot, 0.731 LSB at ff_hot)
    * - F2
      - The wake figure is 17 cycles or a whole conversion later, so a first code that misses by
        more than 1 LSB fails the row. ss_cold was untested.
@@ -133,7 +136,7 @@ pending, and the matching row stands in ``signoff/pending``.
        the OTA output common mode settle within 1.2 us of PD release and the three warm-up
        cycles (doc/failures/vcmo_buffer_warmup.rst).
      - warmup rows warmup_current, warmup_vcmi, warmup_vcmo and warmup_common_mode, every corner;
-       converter wake_us (pending, capped in CI)
+       converter wake_us in CI, every corner (5.635 us, ss_cold included)
    * - F3
      - The bootstrapped switch puts 1.47 V across a device at ff_hot for about 120 ps.
      - Reliability
@@ -152,7 +155,8 @@ pending, and the matching row stands in ``signoff/pending``.
      - Blocks the alpha rows at ss_cold and in mismatch
      - 4u/4u transmission gates with complement controls
        (doc/failures/calibration_switch_sscold.rst).
-     - calswitch_error, every corner (3.8 uV at ss_hot); converter and alpha (pending, capped in CI)
+     - calswitch_error, every corner (3.8 uV at ss_hot); converter alpha_error in CI, every corner;
+       alpha_error_mismatch (pending, see R10)
    * - F6
      - The D = 0 short and the Cs sample gates were 2u/4u (13 and 29 ns at ss_cold), and the
        settling bench drove Cs through larger gates.

@@ -275,10 +275,12 @@ For a run by hand, give the path from ngspice's working folder instead.
    Alogic [l h cal_avg2 cal_avg1 cal_avg0 cal pd reset_n clk]
    + [fval force warm calneg calsel sample run cal_err ready valid
    +  code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] donacyc_logic_model
-   .model donacyc_logic_model d_cosim simulation="ivlng" delay=1n
+   .model donacyc_logic_model d_cosim simulation="ivlng" delay=12n
    + sim_args=["$ROOT/build/rtl/donacyc_cosim.vvp"]
 
-``delay`` is the output delay of d_cosim, 1 ns unless given.
+``delay`` is the output delay of d_cosim, 1 ns unless given. The macro uses 12 ns, longer than
+any time step of the benches, because d_cosim cuts the analog step wherever an output comes later
+than ``delay`` after the input event that made it.
 
 The wrapper appends one line for each event to ``logic.log`` in ngspice's working folder and
 flushes it. Times are in ns. Rising-edge events carry the time of that edge.

@@ -17,11 +17,17 @@ abridge [CLK RESET_N PD CAL CAL_AVG0 CAL_AVG1 CAL_AVG2 h l]
 alogic [d_l d_h d_avg2 d_avg1 d_avg0 d_cal d_pd d_reset_n d_clk]
 + [d_fval d_force d_warm d_calneg d_calsel d_sample d_run d_cal_err d_ready d_valid
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] donacyc_logic
-.model donacyc_logic d_cosim simulation="ivlng" delay=1n
+* The logic's outputs come 12 ns after the clock edge that makes them, longer than any step of
+* the benches (2 ns). d_cosim cannot take back a step of the logic; with an output delay shorter
+* than the step that follows an input event it has to cut the analog step instead, and with 1 ns
+* the whole-converter runs stopped with "timestep too small" at clock edges (note on the
+* converter's time step in doc/failures). 12 ns is far inside the half cycle that the phase
+* generator's latches allow the mode bits.
+.model donacyc_logic d_cosim simulation="ivlng" delay=12n
 + sim_args=["$ROOT/build/rtl/donacyc_cosim.vvp"]
 
 * Mode bits to the phase generator's latches and the drivers, and the pins. The mode bits
-* change 1 ns after the falling CLK edge, while the latches are closed.
+* change 12 ns after the falling CLK edge, while the latches are closed.
 adrive [d_run d_sample d_calsel d_calneg d_warm d_force d_fval]
 + [run sample calsel calneg warm force fval] logic_out
 aout [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0

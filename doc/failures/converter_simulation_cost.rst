@@ -51,3 +51,53 @@ converges in fewer rounds (a real-number model of the iteration, run while the l
 reworked, gave about three rounds for a two-dimensional Newton step against 5.8 for the
 fixed-point map, at about nine more multiplier cycles a round), and whole-converter runs that
 share their calibration.
+
+Attempts so far
+---------------
+
+1. Phase generator rebuilt so that each clock edge starts fewer switching events (section Fix):
+   428 accepted points an active cycle became 316 to 332 (full runs of 2026-12-21 at ss_hot and
+   ff_hot, with a 10 ns largest step).
+2. The logic's iteration takes 14 gated cycles a round instead of 18 (doc/logic.rst): 112 gated
+   cycles at ss_hot, where 18 a round would have taken 144.
+3. Looser simulator settings (section Fix, and the note on the converter's time step): up to
+   half the Newton iterations, but each stopped the runs at one corner or another, and reltol
+   1e-3 lost a latch's state, so none is used.
+
+The largest step of 2 ns that the runs need to go through (note on the converter's time step)
+then cost more. In the full runs of 2026-12-21 with the OTA and the capacitor pair extracted
+(``signoff sim signoff/donacyc.toml converter``, fourteen runs side by side on eight cores),
+an active cycle took 432 to 451 accepted points and a gated one 238 to 244, where the steps
+between the edges are now 2 ns; a converter run took 440,687 to 491,334 Newton iterations and
+74 to 79 minutes of CPU at 9.6 to 10.1 ms an iteration (about 7 ms with fewer runs beside it).
+Against the earlier runs of the same day (10 ns largest step, all cells from their schematics,
+368,099 iterations at ss_hot and 391,804 at ff_hot) the points grew by about 40% in an active
+cycle and doubled in a gated one, but the Newton iterations only by 17 to 20%, since a short step
+needs fewer iterations.
+
+Iteration in fewer rounds (not built)
+-------------------------------------
+
+The fixed point of the iteration needs only r = 1/alpha: beta' = beta * P_b(r) with
+P_b(r) = sum b_k r^(k-1), so at the fixed point P_b(r) = 1, and then beta = 1/(2 r P_a(r)) and
+w_1 = 1/(2 P_a(r)). For alpha = 2 beta the map's Jacobian is close to nilpotent, so its speed is
+set by the terms k >= 3, and it slows down as alpha/(2 beta) moves from 1. A real-number model of
+the three passes and of the iteration (300 loops, alpha 1.94 to 2.06, beta 0.96 to 1.04, loop
+offset up to 4 mV, a scratch script of 2026-12-21 that is not part of the project) gave:
+
+* the map that the logic iterates, in real numbers: 10 rounds on average, 15 in nine loops of
+  ten, 22 at most (beyond the 12 that the logic allows). By alpha/(2 beta) from 1: 5.9 rounds
+  within 0.5%, 7.2 from 0.5 to 1%, 8.9 from 1 to 2% and 12.7 from 2 to 5%. The circuit at ss_hot
+  sits at 1.1% (alpha 1.9925, beta 1.0076) and took 8 rounds; the logic's own sweep keeps alpha
+  within 0.2% of 2 beta, which is why it needs only 4 to 5;
+* a Newton step on P_b(r) = 1 with the slope replaced by 2 - D, D = sum (k-1) b_k r^(k-1):
+  3.2 rounds on average and 4 at most, with D between 0.86 and 1.12. D needs one more
+  accumulator (12 P_b minus the sum of the running P_b), and a round keeps its 12 term cycles and
+  two multiplier cycles, so about 50 gated cycles would replace 112.
+
+It is not built, for two reasons found in the same study. The step of r that stands for a
+change of 2^-18 in alpha is 4 LSB of the 22-bit words, while the truncated products put several
+LSB of error into P_b that change from one r to the next, so the Newton step would meet the same
+cycles as the present map (note on the iteration's limit cycle); it needs wider words. And a new
+iteration has to be run again on transistors at every corner before it can replace the one that
+the runs in the README measured.

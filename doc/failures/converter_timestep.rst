@@ -87,3 +87,60 @@ The cause is not found: the stops sit at the clock source's corners and move wit
 co-simulation's delays, which points at the timing of the logic's events against the analog
 steps, but no run has shown it directly. This failure is open and listed in
 ``signoff/pending``.
+
+Largest time step
+-----------------
+
+A run with a smooth clock showed where the stops come from. With the bench clock made a tanh
+of a sine (no corners, edges of about 1 ns), the calibration-only deck at tt stopped within
+4 us in every variant tried (``signoff sim`` runs of 2026-12-21, each to 4 us, the first 10
+cycles):
+
+* with the logic's output delay at 1 ns: at 1.874 us; at 12 ns: at 2.382 us;
+* with the bridges' thresholds at 0.3 and 0.7 of the supply instead of half: at 1.548 us;
+* with rshunt 1e12: at 2.381 us, "trouble with node vrefp";
+* with itl4 200: at 2.714 us;
+* with 10 pF on each reference and calibration input: at 1.212 us.
+
+Each stop came 1.5 to 9 ns before a clock edge, right after the solver had grown its step to
+4 or 8 ns across a quiet stretch. The step that would have crossed the edge failed, and every
+shorter step from that point failed too, down to 1e-20 s. The saved nodes showed nothing
+moving fast at the last accepted point. ngspice calls the co-simulation and the bridges after
+every Newton solution of a step, whether or not the step is kept, and d_cosim cannot take back
+a step of the logic, so a failed long step across a clock edge may leave the two simulators
+apart; no run has shown that directly.
+
+With the largest step held at 3 ns or 1 ns (the tran step), the same smooth-clock deck ran the
+4 us through. With the bench's pulse clock, whose corners already cut the step at each edge,
+the largest step costs Newton iterations over the first 4 us at tt: 18,063 at 10 ns, 20,924 at
+2 ns (16% more) and 25,213 at 1 ns (40% more). The rejected points stay at about 1,150 in each.
+
+The whole-converter decks (converter, sine, alpha and the demonstration) now take a largest step
+of 2 ns.
+
+The 2 ns step alone was not enough. In the first full runs with it (``signoff sim
+signoff/donacyc.toml alpha --corner tt --samples 10``, 2026-12-21), mismatch sample 8 stopped at
+3.217 us, 0.3 ns into a falling CLK ramp: the steps were 0.1 and 0.2 ns from the ramp's corner,
+and the step that would have carried CLK through half the supply, where the input bridge hands
+the edge to the logic, failed at every length. The same sample ran past that point with the
+logic's output delay at 12 ns, with the input bridge's delay at 100 ps instead of 10 ps, and
+with KLU (each to 4 us, from the same run folder).
+
+d_cosim cannot take back a step of the logic. Where the logic's output comes more than its
+``delay`` after the input event that made it, d_cosim cuts the analog step back to a third of
+``delay`` after the event instead (its source, read for this note). With a 1 ns delay and analog
+steps of up to 2 ns (10 ns before) that cut can come at any clock edge.
+The macro's logic now has an output delay of 12 ns, longer than any step of the benches, so
+d_cosim never has to cut a step. The mode bits then change 12 ns after the falling edge instead
+of 1 ns, still 150 ns before the phase generator's latches open, and CODE, VALID and READY 12 ns
+after the rising edge.
+
+With both, the largest step of 2 ns and the output delay of 12 ns, fourteen of the fifteen
+whole-converter runs of 2026-12-21 ran through (``signoff sim signoff/donacyc.toml``: the
+converter at tt, ss_hot, ss_cold and ff_hot, the sine at tt and nine of the ten calibration-only
+mismatch samples). Sample 10 stopped at 1.896 us with "trouble with node xadc.xcore.pda", 12.5 ns
+after a falling clock edge, in the 0.2 ns ramp of the logic's outputs that the 12 ns delay put
+there. Both stops of the day came at an event of the co-simulation, one at its clock input and
+one at its outputs, and the cause inside ngspice's mixed-signal stepping is still not found. This failure stays open
+in ``signoff/pending``. CI runs the converter and sine benches, which ran through; it caps the
+calibration-only runs for their cost.

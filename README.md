@@ -10,12 +10,13 @@ What is proven today, and how: every block row of the specification and of the p
 at all four corners (tt, ss_hot, ss_cold, ff_hot) in the sign-off run that CI makes, with the
 OTA and the capacitor pair extracted from their layouts and the other cells from their
 schematics. The drawn core passes DRC and LVS and settles within the specification's 70 ns
-extracted at every corner. The whole converter calibrates, converts its eight DC levels and
-wakes within the specification's limits at ss_hot, ss_cold and ff_hot on the schematic, but
-only in full runs outside CI, because a run takes 45 to 90 minutes: CI caps those runs and their
-rows stand in `signoff/pending`. At tt the full runs stop with "timestep too small" before they
-end. The real-number model, the logic bench and the logic's routed flow are not built yet.
-Nothing is signed off: the sign-off ends SIGNOFF OPEN.
+extracted at every corner. The whole converter, run the same way, calibrates, converts its eight
+DC levels and wakes within the specification's limits at all four corners, and converts the
+sine at tt within its limit, in the runs that CI makes. The ten mismatch samples of the
+calibration ran outside CI only, because they would take CI past its time limit, and most of
+them miss the alpha_error_mismatch row. The real-number model, the logic bench and the logic's
+routed flow are not built yet. Nothing is signed off: the sign-off ends SIGNOFF OPEN, with every
+open item in `signoff/pending`.
 
 ```
                      +-------------------+        +--------------------------+
@@ -66,28 +67,38 @@ signoff/mdac_core.toml` on the same day.
 | decision_window (project), window_ns (ns) | at least 1.5 | 2.41 | 3.70 | 4.01 | 1.73 | met |
 | decision_before_dac (project), dac_margin_ns (ns) | at least 0.5 | 1.85 | 2.80 | 3.13 | 1.32 | met |
 
-The whole-converter rows come from full runs of `benches/long_runs.toml` (`signoff sim
-benches/long_runs.toml converter --corner C`, the decks that CI caps) started on 2026-12-21 with
-the circuit of this commit, all cells from their schematics, four runs side by side. In CI they
-are not measured and stand in `signoff/pending`.
+The whole-converter rows are from `signoff sim signoff/donacyc.toml converter` (every corner),
+`... sine --corner tt` and `... alpha --corner tt --samples 10`, started on 2026-12-21 with the
+circuit of this commit, the OTA and the capacitor pair extracted, fifteen runs side by side. CI
+repeats the converter and sine runs; it caps the ten calibration-only runs (see Simulation cost),
+so the mismatch row stands in `signoff/pending`.
 
 | whole-converter row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dc_transfer, inl_max_lsb (LSB) | at most 2 | stopped | 0.430 | 0.634 | 0.306 | met outside CI where run, pending |
-| alpha_error, alpha_error_pct (%) | at most 0.2 | stopped | 0.0373 | 0.0573 | 0.0325 | met outside CI where run, pending |
-| wake, wake_us (us) | at most 6 | stopped | 5.65 | 5.65 | 5.65 | met outside CI where run, pending |
-| sine_tt, fit_error_lsb (LSB) | at most 2 | stopped | (tt only) | | | pending |
-| active_power, active_mw (mW) | at most 1.7 | stopped | (tt only) | | | pending |
-| alpha_error_mismatch (%) | at most 0.2 in 10 samples | not run in full | | | | pending |
+| dc_transfer, inl_max_lsb (LSB) | at most 2 | 0.430 | 0.430 | 0.883 | 0.731 | met |
+| alpha_error, alpha_error_pct (%) | at most 0.2 | 0.0039 | 0.0053 | 0.0042 | 0.0349 | met |
+| wake, wake_us (us) | at most 6 | 5.635 | 5.635 | 5.635 | 5.635 | met |
+| sine_tt, fit_error_lsb (LSB) | at most 2 | 0.384 | (tt only) | | | met |
+| active_power, active_mw (mW) | at most 1.7 | 0.415 | (tt only) | | | met |
+| alpha_error_mismatch, error_pct (%) | at most 0.2 in each of 10 samples | see below | | | | pending |
 
-At tt the converter run stopped at 15.88 us, in the iteration, and the sine run at 57.55 us,
-after the commit (alpha 1.996547, beta 1.009490) and one conversion; a converter run with the
-KLU solver instead of Sparse, outside the configurations, went further and stopped at 68.88 us
-after three codes (584, 22 and 863 for 0.07, -0.475 and 0.34 V). Each stop came 0.2 to 0.4 ns
-after a clock corner (`doc/failures/converter_timestep.rst`). The calibrations committed alpha
-1.992537 and beta 1.007638 at ss_hot, 1.999023 and 1.018715 at ss_cold, and 1.990468 and
-1.002582 at ff_hot. At ss_hot the eight levels gave 584, 22, 863, 300, 1002, 440, 724 and 161 on a best-fit
-line of 512.00 + 1032.05 codes/V (ff_hot: 1025.57 codes/V).
+The calibrations committed alpha 2.003424 and beta 1.016452 at tt (the sine run committed the
+same set), 1.998531 and 1.013438 at ss_hot, 2.003397 and 1.024497 at ss_cold, and 1.997036 and
+1.008967 at ff_hot. At tt the eight levels (0.07, -0.475, 0.34, -0.205, 0.475, -0.07, 0.205 and
+-0.34 V) gave 584, 22, 863, 300, 1002, 440, 724 and 161 on a best-fit line of
+512.00 + 1032.05 codes/V; ss_hot gave the same codes, and the line was 1041.86 codes/V at
+ss_cold and 1025.22 at ff_hot. At every corner the first code after 10 us of power-down and
+the wake schedule of 17 cycles was already the code of the same level before the power-down.
+The sine run converted
+eight samples of the -1 dBFS tone (608, 326, 781, 172, 908, 76, 969 and 54) and fitted an
+amplitude of 460.00 codes.
+
+In the ten mismatch samples at tt the logic's alpha against the alpha measured on the held
+residues was 1.16, 3.75, 1.22, 0.30, 1.88, 0.048, 1.06, 4.93 and 0.014% in samples 1 to 9;
+sample 10 stopped with "timestep too small" at 1.896 us. Only samples 6 and 9 meet the row. The
+error follows the difference between the calibration input held in pass 0 and in pass 1, which
+should be zero and reaches 12.6 mV (`doc/failures/calibration_input_mismatch.rst`); its cause
+is not found yet.
 
 The rows on the real-number model (sndr, sndr_stretch, model_agreement), the logic bench and the
 logic's OpenROAD flow (flow_routing, flow_setup, flow_hold) are not built yet; `signoff/pending`
@@ -208,35 +219,39 @@ checks behind the project rows are described in `doc/block_checks.rst`.
 
 ## Simulation cost
 
-The whole-converter deck holds 499 transistors (counted in the deck of the ss_hot run below) (142 of them in the kit cells of the phase
-generator and its retiming latches, the rest in the drivers, the decode and the analog blocks),
-77 cap_cmim and 25 rppd. It runs at reltol 1e-4 with Gear and xtrtol 7;
-`doc/failures/converter_simulation_cost.rst` and `doc/failures/converter_timestep.rst` say why
-looser settings are not used. The plan's budget was 300 CPU minutes for the whole sign-off, 400
-accepted time points in an active cycle and 30 in a gated one.
+The whole-converter deck holds 556 transistors (counted in the deck of the tt converter run
+below, the extracted OTA's dummies included; 142 of them in the kit cells of the phase
+generator and its retiming latches), 97 cap_cmim and 44 rppd. It runs at reltol 1e-4 with Gear
+and xtrtol 7, with a largest time step of 2 ns, and the logic's outputs come 12 ns after their
+clock edge; `doc/failures/converter_simulation_cost.rst` and
+`doc/failures/converter_timestep.rst` say why. The plan's budget was 300 CPU minutes for the
+whole sign-off, 400 accepted time points in an active cycle and 30 in a gated one.
 
-The figures below come from ngspice's `rusage` and `scripts/cost.tcl` in the full converter
-runs of 2026-12-21 (`signoff sim benches/long_runs.toml converter --corner C`), with four to
-eight runs sharing the eight cores. CPU time is about the wall time, since each ngspice run has
-one thread.
+The figures below come from ngspice's `rusage` and `scripts/cost.tcl` in the whole-converter runs
+of 2026-12-21 named under Results (`signoff sim signoff/donacyc.toml BENCH`), fifteen runs and
+`make` sharing the eight cores, so a Newton iteration took about 10 ms where it takes about 7 ms
+with fewer runs beside it. CPU time is about the wall time of a run on a core of its own, since
+each ngspice run has one thread. CI repeats the converter and sine runs with the same points and
+iterations.
 
-| quantity | first cut (2026-12-20, tt) | ss_hot (2026-12-21) | ff_hot (2026-12-21) | plan's budget |
-|---|---|---|---|---|
-| accepted points in an active cycle (median of the calibration passes) | 428 | 316 | 332 | 400 |
-| accepted points in a gated cycle (median of the iteration) | 116 | 108 | 117 | 30 |
-| gated cycles of the iteration | about 90 | 112 | 112 | |
-| ms an accepted point | 44 | 43.7 | 44.0 | 10 |
-| accepted and rejected points | | 68,231 and 23,960 | 71,890 and 25,126 | |
-| Newton iterations, and ms each | | 368,099 at 8.1 ms | 391,804 at 8.1 ms | |
-| CPU time of the converter run (about 103 us simulated) | | 50 min | 53 min | |
+| quantity | converter tt | converter ss_hot | converter ss_cold | converter ff_hot | sine tt | one calibration-only run | plan's budget |
+|---|---|---|---|---|---|---|---|
+| accepted points in an active cycle (median of the calibration passes) | 451 | 432 | 448 | 449 | 451 | 452 to 457 | 400 |
+| accepted points in a gated cycle (median of the iteration) | 244 | 238 | 240 | 244 | 244 | 243 to 245 | 30 |
+| gated cycles of the iteration | 112 | 112 | 140 | 112 | 112 | 84 to 168 | |
+| accepted and rejected points | 109,877 and 25,003 | 105,867 and 24,078 | 115,957 and 26,604 | 109,629 and 25,710 | 94,241 and 21,563 | 41,994 to 62,612 accepted | |
+| Newton iterations | 465,539 | 440,687 | 491,334 | 459,711 | 400,502 | 169,058 to 239,051 | |
+| ms an accepted point | 41.7 | 42.0 | 40.6 | 41.2 | 44.6 | 31.5 to 56.7 | 10 |
+| CPU time (minutes) | 76 | 74 | 79 | 75 | 70 | 24 to 49 (nine runs: 364) | |
 
-A whole-converter run therefore takes 45 to 90 minutes, against the 30 minutes that CI needs,
-and the whole sign-off with every whole-converter run in full would take about 500 CPU minutes
-(four converter runs, the sine run and ten calibration-only runs of about 25 minutes) against the
-300 of the plan. So CI caps these runs at two minutes: `make check` on a clean clone of
-bf40e53 (2026-12-21, `CI=true bash .ci/run` with no HOME) took 22 minutes and 122 CPU minutes,
-ended SIGNOFF OPEN for donacyc and SIGNOFF PASS for mdac_core, and exited 0. The
-whole-converter rows stand in `signoff/pending` until the cost comes down.
-`make` (calibration and three levels at tt) was not timed on this circuit; from the runs above
-it needs about 25 minutes against the 15 asked of it, and the full runs at tt stopped before
-their end, as `make`'s run may too.
+The converter and sine runs take about 375 CPU minutes and each took about 80 minutes of wall
+time beside the others, and the ten calibration-only runs would add about 400 CPU minutes (the
+nine that ran through took 364; the last of them ran with fewer runs beside it, at 8 ms an
+iteration). Against
+the plan's 300 CPU minutes for the whole sign-off and CI's limit of 120 minutes, CI runs the
+converter and sine benches in full and caps the calibration-only bench at two minutes, so
+`make check` takes well over the 60 minutes asked of it; the CI run of this commit gives its
+time. `make` (calibration and three levels at tt) took 30 minutes of CPU on 2026-12-21 (49
+minutes of wall time beside the fifteen runs), against the 15 minutes asked of it, with the
+OTA and the capacitor pair from their schematics; it printed codes 202, 615 and 925 for -0.3,
++0.1 and +0.4 V. Each of these targets stands in `signoff/pending`.
