@@ -244,14 +244,16 @@ iterations.
 | ms an accepted point | 41.7 | 42.0 | 40.6 | 41.2 | 44.6 | 31.5 to 56.7 | 10 |
 | CPU time (minutes) | 76 | 74 | 79 | 75 | 70 | 24 to 49 (nine runs: 364) | |
 
-The converter and sine runs take about 375 CPU minutes and each took about 80 minutes of wall
-time beside the others, and the ten calibration-only runs would add about 400 CPU minutes (the
-nine that ran through took 364; the last of them ran with fewer runs beside it, at 8 ms an
-iteration). Against
-the plan's 300 CPU minutes for the whole sign-off and CI's limit of 120 minutes, CI runs the
-converter and sine benches in full and caps the calibration-only bench at two minutes, so
-`make check` takes well over the 60 minutes asked of it; the CI run of this commit gives its
-time. `make` (calibration and three levels at tt) took 30 minutes of CPU on 2026-12-21 (49
+The converter and sine runs took about 375 CPU minutes and each about 80 minutes of wall time
+beside the others, and the ten calibration-only runs would add about 400 CPU minutes (the nine
+that ran through took 364; the last of them ran with fewer runs beside it, at 8 ms an
+iteration). In the CI run on a clean clone of 93b6e19 (2026-12-21, `CI=true bash .ci/run` with
+no HOME), the same five runs took the same points and iterations at about 6 ms an iteration
+and 25 ms an accepted point: 47, 44, 49 and 46 minutes of CPU for the converter at tt, ss_hot,
+ss_cold and ff_hot and 40 for the sine. That run exited 0 after 59.8 minutes, with the
+calibration-only bench capped at two minutes. Against the plan's 300 CPU minutes for the whole
+sign-off and CI's limit of 120 minutes, CI therefore runs the converter and sine benches in full
+and caps the calibration-only bench. `make` (calibration and three levels at tt) took 30 minutes of CPU on 2026-12-21 (49
 minutes of wall time beside the fifteen runs), against the 15 minutes asked of it, with the
 OTA and the capacitor pair from their schematics; it printed codes 202, 615 and 925 for -0.3,
 +0.1 and +0.4 V. Each of these targets stands in `signoff/pending`.
