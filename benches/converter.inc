@@ -27,8 +27,13 @@ rcalp calp_s vcalp 50
 vcaln caln_s 0 pwl(0 0 150n {vdd/2-0.0625})
 rcaln caln_s vcaln 50
 
-* 3 MHz clock, first rising edge at 50 ns, 1 ns edges
-vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 165.67n 333.33n)
+* 3 MHz clock, first rising edge at 50 ns, 1 ns edges. Each edge has a corner at half the supply,
+* where the logic's input bridge switches, so that the step that carries CLK across it starts at
+* a breakpoint and is short. d_cosim cannot take back the logic when a step is rejected, and with
+* a plain pulse the calibration-only runs stopped with "timestep too small" in the step that would
+* have crossed half the supply (note on the converter's time step).
+vclk clk_s 0 pwl(0 0 50n 0 50.5n {vdd/2} 51n {vdd} 216.67n {vdd} 217.17n {vdd/2} 217.67n 0
++ 383.33n 0 r=50n)
 rclk clk_s clk 50
 
 * reset released at 200 ns, after the edge that starts cycle 0

@@ -438,3 +438,102 @@ budget, or that could not be measured:
 The held differential output stays within 2.8 mV of the 0.4 V input at every corner, so the OTA
 holds the sample at these common modes. The bootstrapped switch stays within 1.65 V at every
 crossing, and its largest device voltage exceeds the supply at all three (1.21 V at 1.08 V).
+
+After the CMFB change
+---------------------
+
+The CMFB's switch sets are now closed in every reset cycle, the sample cycle included (note on
+the calibration input mismatch), so the three benches above that instantiate the analog core,
+sampling_cm, phase_gen and pd_current, were run again at their crossings on 2026-12-21 from
+15:00 UTC with the same commands, on the circuit of the commit that made the change. The tables
+above keep the earlier figures. The other benches do not contain the changed gates.
+
+.. list-table:: sampling_cm, first hold, after the CMFB change
+   :header-rows: 1
+
+   * - Corner
+     - Input common mode offset (mV)
+     - error_mv
+     - cm_shift_mv
+     - output_cm_mv
+     - input_cm_v, 20 ns in and at the end
+     - vcmi_v
+   * - tt
+     - 0
+     - -1.47
+     - 8.1
+     - -1.8
+     - 0.334, 0.343
+     - 0.335
+   * - tt_cm_high
+     - +50
+     - -2.23
+     - -34.7
+     - 0.3
+     - 0.292, 0.300
+     - 0.335
+   * - tt_cm_low
+     - -50
+     - -1.05
+     - **50.6**
+     - -4.4
+     - 0.376, 0.385
+     - 0.334
+   * - ss_cold
+     - 0
+     - -0.88
+     - 22.5
+     - 20.0
+     - 0.296, 0.325
+     - 0.303
+   * - ss_cold_cm_high
+     - +50
+     - -1.38
+     - -21.8
+     - 20.6
+     - 0.254, 0.281
+     - 0.303
+   * - ss_cold_cm_low
+     - -50
+     - -0.67
+     - **67.3**
+     - 19.7
+     - 0.339, 0.370
+     - 0.303
+   * - ff_low
+     - 0
+     - -2.79
+     - 4.8
+     - -4.8
+     - 0.303, 0.306
+     - 0.301
+   * - ss_cold_bcs
+     - 0
+     - -1.13
+     - 33.4
+     - 28.6
+     - 0.319, 0.336
+     - 0.303
+   * - ff_hot_wcs
+     - 0
+     - -2.28
+     - -30.1
+     - **-51.7**
+     - 0.340, 0.335
+     - **0.365**
+
+With the CMFB held in the sample cycle, the OTA output common mode in the first hold now sits
+within 5 mV of VCMO at tt and ff_low (it was 18 and 22 mV below), but 19.7 to 28.6 mV above it
+at the slow, cold corners (6.8 to 14.6 mV before), and 51.7 mV below it at ff_hot_wcs (77.0
+before). The input common mode follows: the shift at ss_cold_cm_low grew from 57.5 to 67.3 mV,
+and tt_cm_low now also misses the 45 mV budget (50.6 mV), while tt_cm_high and ff_hot_wcs now
+meet it. The held differential output stays within 2.8 mV of the input at every corner.
+
+phase_gen gave, at ff_low, ss_cold_bcs and ff_hot_wcs: early_ns 0.088, 0.131 and 0.061; gap_ns
+0.34, 0.54 and 0.22; retime_ns 0.37, 0.60 and 0.26; window_ns 2.35, 3.31 and 2.26; decision_ns
+0.43, 0.55 and 0.31; dac_margin_ns 1.80, 2.43 and 1.85, each within its project row as before.
+
+pd_current stopped at ss_cold_bcs with "timestep too small" at 19.2 ns, in the supply ramp,
+"trouble with node vrefp", so it gave no figure there (it gave 0.00045 uA before the change).
+At ff_low and ff_hot_wcs it gave 1.504 and 1.636 uA on AVDD, as before (at most 5, row
+pd_current).

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan, and who reported faults only with a failing case. A second reading of the plan and the
 specification added two cases (S1 and S2). The first whole-converter cut was reviewed in turn
-(F1 to F8). The table keeps each fault, how severe it was, what the design does about it and
+(F1 to F8), and its mismatch runs added F9. The table keeps each fault, how severe it was, what the design does about it and
 which test or run covers it. A run that is not built yet is marked
 pending, and the matching row stands in ``signoff/pending``.
 
@@ -24,7 +24,7 @@ pending, and the matching row stands in ``signoff/pending``.
      - A fault escapes its row
      - A third pass at -Vcal gives alpha = 2 * (Dres_0 - Dres_n), which takes the offset out of
        beta. The logic bench checks beta and the codes of known DC levels.
-     - the converter bench's DC transfer, every corner in CI (0.430 to 0.883 LSB); logic bench and
+     - the converter bench's DC transfer, every corner in CI (0.306 to 0.430 LSB); logic bench and
        the planted alpha-update fault (pending)
    * - R2
      - Timing the wake from PD release to VALID reads 5.67 us even with a dead OTA, because the
@@ -87,17 +87,17 @@ pending, and the matching row stands in ``signoff/pending``.
        at ss_cold.
      - Margin on alpha in mismatch
      - The third pass is -Vcal with the same common mode. VCMI is set near 0.28 * AVDD.
-     - alpha_error, every corner in CI (at most 0.035%); alpha_error_mismatch (pending: capped in
-       CI, and over the limit in seven of the nine mismatch samples that ran outside CI,
-       doc/failures/calibration_input_mismatch.rst)
+     - alpha_error, every corner in CI (at most 0.044%); alpha_error_mismatch, ten samples in CI
+       (at most 0.0253% in the nine that ran through; pending, since sample 6 stopped with
+       "timestep too small", doc/failures/converter_timestep.rst)
    * - R11
      - The cost estimate left out the kit-cell drivers, the calibration inside the wake bench and
        the fault reruns: about 280 CPU minutes, over CI's limit on two cores.
      - CI limit at risk
      - Budget of 200 CPU minutes, 400 points in an active cycle and 30 in a gated one, devices
        counted on the first whole deck.
-     - CPU table in the README; the whole-converter runs are over budget, and CI caps the ten
-       calibration-only runs
+     - CPU table in the README; the whole-converter runs are over budget (about 575 CPU minutes
+       and 92 minutes of CI in the run named there), and CI runs all fifteen in full
    * - R12
      - A DC-gain budget of 66 dB minimum with less than 0.03% variation over the swing
        contradicts itself.
@@ -127,7 +127,7 @@ pending, and the matching row stands in ``signoff/pending``.
      - Margin on INL at the hot corners
      - No OTA change yet. The gain at 0, +-0.25 and +-0.5 V per side is recorded at every corner
        (ota_gain, doc/block_checks.rst), for the model to take.
-     - ota_gain outside CI; converter inl_max_lsb in CI (0.430 LSB at ss_hot, 0.731 LSB at ff_hot)
+     - ota_gain outside CI; converter inl_max_lsb in CI (0.430 LSB at ss_hot, 0.306 LSB at ff_hot)
    * - F2
      - The wake figure is 17 cycles or a whole conversion later, so a first code that misses by
        more than 1 LSB fails the row. ss_cold was untested.
@@ -156,7 +156,7 @@ pending, and the matching row stands in ``signoff/pending``.
      - 4u/4u transmission gates with complement controls
        (doc/failures/calibration_switch_sscold.rst).
      - calswitch_error, every corner (3.8 uV at ss_hot); converter alpha_error in CI, every corner;
-       alpha_error_mismatch (pending, see R10)
+       alpha_error_mismatch (see R10)
    * - F6
      - The D = 0 short and the Cs sample gates were 2u/4u (13 and 29 ns at ss_cold), and the
        settling bench drove Cs through larger gates.
@@ -177,3 +177,12 @@ pending, and the matching row stands in ``signoff/pending``.
      - The limits hold stability_buffer. The buffer was rebuilt when its warm-up loop failed at
        ff_hot.
      - stability_buffer, every corner (75.6 degrees at tt, the least)
+   * - F9
+     - In the sample cycle the OTA is open loop, its outputs held at VCMO, which is also the
+       CMFB's reference, while the CMFB switched on p1 and p2 as in a conversion. In mismatch
+       samples the output common mode ran away, to 0.11 V with VCMO, by an amount that depended
+       on the cycles before, so passes 0 and 1 held inputs up to 12.6 mV apart.
+     - alpha_error_mismatch missed in seven of nine samples (up to 4.93%)
+     - Both CMFB switch sets are closed in every reset cycle, as in the warm-up
+       (doc/failures/calibration_input_mismatch.rst).
+     - alpha_error_mismatch, ten samples in CI (0.0012 to 0.0253% in the nine that ran through; see R10)

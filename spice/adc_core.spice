@@ -50,10 +50,15 @@ xdz dz dp dn DVDD DVSS sg13g2_nor2_1
 xszb szb p2a dz DVDD DVSS sg13g2_nand2_1
 xsz sz szb DVDD DVSS sg13g2_inv_1
 
-* CMFB, both switch sets closed through the warm-up
-xcmab cmab p1 w_r DVDD DVSS sg13g2_nor2_1
+* CMFB, both switch sets closed in every reset cycle (warm-up and sample), so the CMFB starts each
+* conversion from the same state. When they switched on p1 and p2 in the sample cycle as in a
+* conversion, with the OTA open loop in reset, the output common mode ran away in a mismatch
+* sample: it fell to 0.11 V and took VCMO with it, by a different amount after the warm-up than
+* after a pass, and the first hold of each pass held a different input (note on the calibration
+* input mismatch).
+xcmab cmab p1 rst DVDD DVSS sg13g2_nor2_1
 xcma cma cmab DVDD DVSS sg13g2_inv_1
-xcmbb cmbb p2 w_r DVDD DVSS sg13g2_nor2_1
+xcmbb cmbb p2 rst DVDD DVSS sg13g2_nor2_1
 xcmb cmb cmbb DVDD DVSS sg13g2_inv_1
 
 * MDAC; each half's summing node goes to the OTA input that closes negative feedback

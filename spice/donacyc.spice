@@ -33,5 +33,9 @@ adrive [d_run d_sample d_calsel d_calneg d_warm d_force d_fval]
 aout [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_valid d_ready d_cal_err]
 + [CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID READY CAL_ERR] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+* The logic's outputs reach the latches and drivers with 1 ns edges, as the bench's own inputs and
+* clock do. With 0.2 ns ideal ramps, mismatch sample 10 of the calibration-only bench stopped
+* with "timestep too small" inside the ramp at the end of the warm-up (note on the converter's
+* time step).
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .ends donacyc

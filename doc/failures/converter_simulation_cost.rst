@@ -44,8 +44,8 @@ xtrtol 15 saved 14%, both together 17%, and reltol 1e-3 with both and KLU 54%. N
 because each of them made the whole-converter runs stop with "timestep too small" at one corner
 or another, and at reltol 1e-3 a kit latch lost its state (note on "timestep too small").
 
-The whole-converter rows therefore stay expensive, CI caps their runs, and ``signoff/pending``
-keeps the cost targets open. What is left to try: fewer transistors switching at the edges (one
+The whole-converter rows therefore stayed expensive, CI capped their runs at the time, and
+``signoff/pending`` keeps the cost targets open. What is left to try: fewer transistors switching at the edges (one
 set of track and hold drivers for both comparators, latches without reset), an iteration that
 converges in fewer rounds (a real-number model of the iteration, run while the logic was
 reworked, gave about three rounds for a two-dimensional Newton step against 5.8 for the
@@ -101,3 +101,20 @@ LSB of error into P_b that change from one r to the next, so the Newton step wou
 cycles as the present map (note on the iteration's limit cycle); it needs wider words. And a new
 iteration has to be run again on transistors at every corner before it can replace the one that
 the runs in the README measured.
+
+Every whole-converter run in CI
+-------------------------------
+
+With the ten calibration-only runs in CI as well, the CI run of 2026-12-21 on a clone with the
+circuit and benches of this commit (``.ci/run``, eight runs at a time on eight cores, about 9 ms
+an iteration) took 64 to 71 minutes of CPU for a converter run (436,277 to 479,274 Newton
+iterations), 57 for the sine run and 23 to 30 for a calibration-only run that committed: about
+575 CPU minutes for the fifteen, against the 300 of the plan, and 92 minutes for all of
+``.ci/run``. None of the three attempts above changed the count of points enough, so the cost
+rows stay in ``signoff/pending``.
+
+A gated cycle takes 238 to 252 accepted points, of which at least 167 come from the largest step
+of 2 ns alone (333 ns a cycle). That step was set because long steps that landed just before a
+clock edge stopped the runs; the clock's corner at the logic's threshold (note on the
+converter's time step) removed one of the ways in which a clock edge stopped a run, so a longer
+largest step is the next thing to run at every corner. No run has tried it yet.

@@ -141,6 +141,59 @@ converter at tt, ss_hot, ss_cold and ff_hot, the sine at tt and nine of the ten 
 mismatch samples). Sample 10 stopped at 1.896 us with "trouble with node xadc.xcore.pda", 12.5 ns
 after a falling clock edge, in the 0.2 ns ramp of the logic's outputs that the 12 ns delay put
 there. Both stops of the day came at an event of the co-simulation, one at its clock input and
-one at its outputs, and the cause inside ngspice's mixed-signal stepping is still not found. This failure stays open
-in ``signoff/pending``. CI runs the converter and sine benches, which ran through; it caps the
-calibration-only runs for their cost.
+one at its outputs, and the cause inside ngspice's mixed-signal stepping is still not found. The
+converter and sine benches ran through.
+
+Logic output edges
+------------------
+
+Sample 10 was run again from its run folder, cut at 2.2 us (build/dbg runs of 2026-12-21, each
+about a minute). It stopped at the same point, 1.89587 us, after 1,857 accepted points. The
+clock's falling edge crosses half the supply at 1883.82 ns, so the logic's outputs, 10 ps and
+12 ns later, ramp from 1895.83 ns: the last accepted point was 40 ps into the 0.2 ns ramp of
+WARM falling and SAMPLE rising at the end of the warm-up, and every shorter step from there
+failed. The saved nodes showed the phase generator's p2 delay node still rising and nothing
+else moving fast.
+
+* With the logic's output delay at 12.3 ns instead of 12 ns it stopped again in the ramp (1,856
+  points), so the stop follows the ramp, not the clock.
+* With 1 ns ramps on the logic's outputs instead of 0.2 ns it ran the 2.2 us through.
+* With the CMFB change of the note on the calibration input mismatch alone, which moves every
+  node slightly from the start, it also ran through, with the 0.2 ns ramps.
+
+The stop therefore needs a 0.2 ns ideal ramp from the logic into the latches at that instant,
+and a small change of either the ramp or the circuit removes it; why Newton fails in the ramp
+was not found. An ideal source with a 0.2 ns edge is also a stiffer drive than the bench gives
+any other input (1 ns edges through 50 ohm), so the logic's outputs now ramp in 1 ns. With the
+CMFB change as well, sample 10 ran 9 us through in the same folder, through calibration passes 0
+and 1.
+
+
+Clock corner at the logic's threshold
+-------------------------------------
+
+With the CMFB change and the 1 ns logic edges, the first CI-like run (``.ci/run`` on a copy of the
+working tree, 2026-12-21, stopped by hand after it) lost mismatch sample 3 of the
+calibration-only bench at 2.55038 us, "cause unrecorded". Run again from its folder to 2.6 us
+(build/dbg), it stopped at the same point after 2,620 accepted points. The steps had grown from
+the falling ramp's corner at 2549.98 ns to 57.6, 115 and 230 ps, ending 0.40 ns into the ramp
+with CLK at 0.716 V; the next doubling would have carried CLK through half the supply, where the
+logic's input bridge switches and the phase generator's first inverter with it, and every
+shorter step from that point failed.
+
+The same deck with the clock as a piecewise-linear wave of the same timing, whose edges have a
+corner at half the supply, ran the 2.6 us through (2,828 points). With that corner the step that
+crosses the bridge's threshold starts at a breakpoint and is short, so it is seldom rejected;
+a rejected step is the one case that d_cosim cannot undo, since it has already advanced the
+logic to the end of that step. The benches' clock now has that corner; the macro's CLK pin is
+unchanged, and the README says how a testbench of your own should drive it.
+
+With the clock's corner, the CMFB change and the 1 ns logic edges, the CI run of 2026-12-21 on a
+clone with the circuit and benches of this commit (``.ci/run``, fifteen whole-converter runs)
+ran fourteen of them through, sample 3 included. Mismatch sample 6 of the calibration-only
+bench stopped at 15.896 us with "trouble with node clk", in the last cycle of its pass n: 0.37 ns
+into the 1 ns ramp of the logic's outputs, which starts 12 ns after the falling clock edge
+crosses half the supply (at 15895.83 ns). That is the kind of stop that sample 10 showed with
+the 0.2 ns ramps, so the longer ramp made it rarer but did not remove it. Its cause is not
+found; the stop stays in ``signoff/pending``, and with it the mismatch row, whose sample 6 gives
+no figure.

@@ -12,11 +12,11 @@ OTA and the capacitor pair extracted from their layouts and the other cells from
 schematics. The drawn core passes DRC and LVS and settles within the specification's 70 ns
 extracted at every corner. The whole converter, run the same way, calibrates, converts its eight
 DC levels and wakes within the specification's limits at all four corners, and converts the
-sine at tt within its limit, in the runs that CI makes. The ten mismatch samples of the
-calibration ran outside CI only, because they would take CI past its time limit, and most of
-them miss the alpha_error_mismatch row. The real-number model, the logic bench and the logic's
-routed flow are not built yet. Nothing is signed off: the sign-off ends SIGNOFF OPEN, with every
-open item in `signoff/pending`.
+sine at tt within its limit, in the runs that CI makes. CI also runs the calibration alone in
+the ten mismatch samples: nine meet the alpha_error_mismatch row, and one stops with "timestep
+too small" before its commit, so that row stays open. The real-number model, the logic bench
+and the logic's routed flow are not built yet. Nothing is signed off: the sign-off ends SIGNOFF
+OPEN, with every open item in `signoff/pending`.
 
 ```
                      +-------------------+        +--------------------------+
@@ -37,11 +37,11 @@ open item in `signoff/pending`.
 
 Each figure names the run that made it and says whether it comes from the schematic or the
 extracted layout; no figure comes from the model yet. The limits are the specification's, and
-rows marked project are the project's own. The block figures are from `signoff sim
-signoff/donacyc.toml BENCH --corner C` on 2026-12-21 with the circuit of this commit, the OTA and
-the capacitor pair extracted and the other cells from their schematics, the same runs that
-`make check` repeats. The drawn core's own settling row is from `signoff run
-signoff/mdac_core.toml` on the same day.
+rows marked project are the project's own. The block figures are from the CI run of
+2026-12-21 on a clone with the circuit and benches of this commit (`.ci/run` with no HOME, which
+runs `signoff run signoff/donacyc.toml`), with the OTA and the capacitor pair extracted and the
+other cells from their schematics. The drawn core's own settling row is from `signoff run
+signoff/mdac_core.toml` in the same run.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -61,44 +61,46 @@ signoff/mdac_core.toml` on the same day.
 | warmup_current (project), current_error_pct (%) | at most 1 | 0.0009 | 0.0057 | 0.0073 | 0.0003 | met |
 | warmup_vcmi / warmup_vcmo (project) (mV) | at most 1 | 0.040 / 0.053 | 0.262 / 0.377 | 0.202 / 0.302 | 0.009 / 0.020 | met |
 | warmup_common_mode (project), cm_error_mv (mV) | at most 1 | 1e-6 | 6e-5 | 6e-4 | 6e-7 | met |
-| phase_early_first (project), early_ns (ns) | at least 0.03 | 0.085 | 0.131 | 0.130 | 0.061 | met |
+| phase_early_first (project), early_ns (ns) | at least 0.03 | 0.085 | 0.131 | 0.131 | 0.061 | met |
 | phase_nonoverlap (project), gap_ns (ns) | at least 0.1 | 0.324 | 0.530 | 0.538 | 0.223 | met |
-| phase_retime (project), retime_ns (ns) | at least 0.1 | 0.380 | 0.601 | 0.614 | 0.272 | met |
-| decision_window (project), window_ns (ns) | at least 1.5 | 2.41 | 3.70 | 4.01 | 1.73 | met |
-| decision_before_dac (project), dac_margin_ns (ns) | at least 0.5 | 1.85 | 2.80 | 3.13 | 1.32 | met |
+| phase_retime (project), retime_ns (ns) | at least 0.1 | 0.366 | 0.581 | 0.596 | 0.263 | met |
+| decision_window (project), window_ns (ns) | at least 1.5 | 2.41 | 3.70 | 4.00 | 1.73 | met |
+| decision_before_dac (project), dac_margin_ns (ns) | at least 0.5 | 1.86 | 2.81 | 3.12 | 1.32 | met |
 
-The whole-converter rows are from `signoff sim signoff/donacyc.toml converter` (every corner),
-`... sine --corner tt` and `... alpha --corner tt --samples 10`, started on 2026-12-21 with the
-circuit of this commit, the OTA and the capacitor pair extracted, fifteen runs side by side. CI
-repeats the converter and sine runs; it caps the ten calibration-only runs (see Simulation cost),
-so the mismatch row stands in `signoff/pending`.
+The whole-converter rows are from the CI run of 2026-12-21 (`.ci/run` with no HOME, on a clone
+with the circuit and benches of this commit), the OTA and the capacitor pair extracted, fifteen
+runs side by side: the converter bench at every corner, the sine bench at tt and the
+calibration-only bench in ten mismatch samples at tt.
 
 | whole-converter row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dc_transfer, inl_max_lsb (LSB) | at most 2 | 0.430 | 0.430 | 0.883 | 0.731 | met |
-| alpha_error, alpha_error_pct (%) | at most 0.2 | 0.0039 | 0.0053 | 0.0042 | 0.0349 | met |
-| wake, wake_us (us) | at most 6 | 5.635 | 5.635 | 5.635 | 5.635 | met |
+| dc_transfer, inl_max_lsb (LSB) | at most 2 | 0.430 | 0.430 | 0.411 | 0.306 | met |
+| alpha_error, alpha_error_pct (%) | at most 0.2 | 0.0065 | 0.0287 | 0.0442 | 0.0062 | met |
+| wake, wake_us (us) | at most 6 | 5.634 | 5.634 | 5.634 | 5.634 | met |
 | sine_tt, fit_error_lsb (LSB) | at most 2 | 0.384 | (tt only) | | | met |
 | active_power, active_mw (mW) | at most 1.7 | 0.415 | (tt only) | | | met |
 | alpha_error_mismatch, error_pct (%) | at most 0.2 in each of 10 samples | see below | | | | pending |
 
-The calibrations committed alpha 2.003424 and beta 1.016452 at tt (the sine run committed the
-same set), 1.998531 and 1.013438 at ss_hot, 2.003397 and 1.024497 at ss_cold, and 1.997036 and
-1.008967 at ff_hot. At tt the eight levels (0.07, -0.475, 0.34, -0.205, 0.475, -0.07, 0.205 and
+The calibrations committed alpha 2.003428 and beta 1.016208 at tt (the sine run committed the
+same set), 1.999022 and 1.014168 at ss_hot, 2.004353 and 1.025927 at ss_cold, and 1.998033 and
+1.009939 at ff_hot. At tt the eight levels (0.07, -0.475, 0.34, -0.205, 0.475, -0.07, 0.205 and
 -0.34 V) gave 584, 22, 863, 300, 1002, 440, 724 and 161 on a best-fit line of
-512.00 + 1032.05 codes/V; ss_hot gave the same codes, and the line was 1041.86 codes/V at
-ss_cold and 1025.22 at ff_hot. At every corner the first code after 10 us of power-down and
-the wake schedule of 17 cycles was already the code of the same level before the power-down.
-The sine run converted
-eight samples of the -1 dBFS tone (608, 326, 781, 172, 908, 76, 969 and 54) and fitted an
-amplitude of 460.00 codes.
+512.00 + 1032.05 codes/V; ss_hot gave the same codes, ss_cold 585, 17, 867, 298, 1007, 439, 726
+and 157 (1042.91 codes/V) and ff_hot 584, 25, 861, 302, 999, 440, 722 and 163 (1025.57 codes/V).
+At every corner the first code after 10 us of power-down and the wake schedule of 17 cycles was
+already the code of the same level before the power-down. The sine run converted eight samples
+of the -1 dBFS tone (608, 326, 781, 172, 908, 76, 969 and 54) and fitted an amplitude of 460.00
+codes.
 
 In the ten mismatch samples at tt the logic's alpha against the alpha measured on the held
-residues was 1.16, 3.75, 1.22, 0.30, 1.88, 0.048, 1.06, 4.93 and 0.014% in samples 1 to 9;
-sample 10 stopped with "timestep too small" at 1.896 us. Only samples 6 and 9 meet the row. The
-error follows the difference between the calibration input held in pass 0 and in pass 1, which
-should be zero and reaches 12.6 mV (`doc/failures/calibration_input_mismatch.rst`); its cause
-is not found yet.
+residues was 0.0173, 0.0171, 0.0017, 0.0012, 0.0201, 0.0253, 0.0165, 0.0118 and 0.0133% in
+samples 1 to 5 and 7 to 10, each within the row. Sample 6 stopped with "timestep too small" at
+15.896 us, in the last cycle of its pass n, 0.37 ns into the ramp of the logic's outputs
+(`doc/failures/converter_timestep.rst`), so it gave no figure and the row stays in
+`signoff/pending`. Before the CMFB fix of `doc/failures/calibration_input_mismatch.rst` the same
+samples missed the row by up to 4.93%, because the sample cycle let the OTA's output common mode
+run away and passes 0 and 1 held different inputs; with the fix the INL at ss_cold and ff_hot
+also fell, from 0.883 and 0.731 LSB.
 
 The rows on the real-number model (sndr, sndr_stretch, model_agreement), the logic bench and the
 logic's OpenROAD flow (flow_routing, flow_setup, flow_hold) are not built yet; `signoff/pending`
@@ -122,12 +124,14 @@ floor plans.
 Each block's shortest bench ran once outside CI (`make crossings`) at the crossings of the
 ranges: fast and hot at 1.08 V, slow and cold with the passives at bcs, fast and hot at 1.32 V
 with the passives at wcs, and the input common mode 50 mV above and below mid-supply. The table
-and its runs are in `doc/crossings.rst`. Every row of the blocks holds there but one: at
-1.32 V, 125 C with the passives at wcs the VCMO buffer stops regulating in warm-up, so the
-stability bench stops. Against the plan's budgets, the OTA gain falls to 51 dB at the fast
-corners, the OTA input common mode moves by up to 57.5 mV in the first hold when the input
-common mode is 50 mV off (budget 45 mV), and VCMI reaches 0.369 V at 1.32 V (budget 0.35 V).
-Each of these stands in `signoff/pending`.
+and its runs are in `doc/crossings.rst`; the benches that contain the changed CMFB gates
+(sampling_cm, phase_gen, pd_current) ran again after that change. Every row of the blocks holds
+there but two: at 1.32 V, 125 C with the passives at wcs the VCMO buffer stops regulating in
+warm-up, so the stability bench stops, and at 1.08 V, -40 C with the passives at bcs the
+pd_current bench stops with "timestep too small" in the supply ramp. Against the plan's
+budgets, the OTA gain falls to 51 dB at the fast corners, the OTA input common mode moves by up
+to 67.3 mV in the first hold when the input common mode is 50 mV off (budget 45 mV), and VCMI
+reaches 0.369 V at 1.32 V (budget 0.35 V). Each of these stands in `signoff/pending`.
 
 ## Tools
 
@@ -170,6 +174,13 @@ d_cosim. Its pins are these, buses as one pin a bit (CAL_AVG2 to CAL_AVG0, CODE9
 | VALID | output | one-cycle strobe with each code |
 | READY | output | a committed coefficient set exists |
 | CAL_ERR | output | the last calibration did not commit, and the previous set is kept |
+
+In a testbench of your own, drive CLK as the benches do: 1 ns edges through 50 ohm, from a
+piecewise-linear wave with a corner at half the supply on each edge (`benches/converter.inc`).
+The logic inside the macro sees CLK through an input bridge at half the supply, and d_cosim
+cannot undo a time step that ngspice rejects after the logic has run to its end. With a plain
+pulse, a run can stop with "timestep too small" at that crossing
+(`doc/failures/converter_timestep.rst`).
 
 ## Design
 
@@ -222,38 +233,34 @@ checks behind the project rows are described in `doc/block_checks.rst`.
 The whole-converter deck holds 556 transistors (counted in the deck of the tt converter run
 below, the extracted OTA's dummies included; 142 of them in the kit cells of the phase
 generator and its retiming latches), 97 cap_cmim and 44 rppd. It runs at reltol 1e-4 with Gear
-and xtrtol 7, with a largest time step of 2 ns, and the logic's outputs come 12 ns after their
-clock edge; `doc/failures/converter_simulation_cost.rst` and
+and xtrtol 7, with a largest time step of 2 ns; the logic's outputs come 12 ns after their
+clock edge with 1 ns edges, and the bench clock's edges have a corner at half the supply;
+`doc/failures/converter_simulation_cost.rst` and
 `doc/failures/converter_timestep.rst` say why. The plan's budget was 300 CPU minutes for the
 whole sign-off, 400 accepted time points in an active cycle and 30 in a gated one.
 
-The figures below come from ngspice's `rusage` and `scripts/cost.tcl` in the whole-converter runs
-of 2026-12-21 named under Results (`signoff sim signoff/donacyc.toml BENCH`), fifteen runs and
-`make` sharing the eight cores, so a Newton iteration took about 10 ms where it takes about 7 ms
-with fewer runs beside it. CPU time is about the wall time of a run on a core of its own, since
-each ngspice run has one thread. CI repeats the converter and sine runs with the same points and
-iterations.
+The figures below come from ngspice's `rusage` and `scripts/cost.tcl` in the CI run of
+2026-12-21 named under Results (`.ci/run` on a clone with the circuit and benches of this
+commit), where the fifteen whole-converter runs shared the eight cores eight at a time and a
+Newton iteration took about 9 ms. CPU time is about the wall time of a run on a core of its own,
+since each ngspice run has one thread.
 
 | quantity | converter tt | converter ss_hot | converter ss_cold | converter ff_hot | sine tt | one calibration-only run | plan's budget |
 |---|---|---|---|---|---|---|---|
-| accepted points in an active cycle (median of the calibration passes) | 451 | 432 | 448 | 449 | 451 | 452 to 457 | 400 |
-| accepted points in a gated cycle (median of the iteration) | 244 | 238 | 240 | 244 | 244 | 243 to 245 | 30 |
-| gated cycles of the iteration | 112 | 112 | 140 | 112 | 112 | 84 to 168 | |
-| accepted and rejected points | 109,877 and 25,003 | 105,867 and 24,078 | 115,957 and 26,604 | 109,629 and 25,710 | 94,241 and 21,563 | 41,994 to 62,612 accepted | |
-| Newton iterations | 465,539 | 440,687 | 491,334 | 459,711 | 400,502 | 169,058 to 239,051 | |
-| ms an accepted point | 41.7 | 42.0 | 40.6 | 41.2 | 44.6 | 31.5 to 56.7 | 10 |
-| CPU time (minutes) | 76 | 74 | 79 | 75 | 70 | 24 to 49 (nine runs: 364) | |
+| accepted points in an active cycle (median of the calibration passes) | 453 | 430 | 451 | 450 | 453 | 453 to 459 | 400 |
+| accepted points in a gated cycle (median of the iteration) | 245 | 238 | 243 | 245 | 245 | 244 to 252 | 30 |
+| gated cycles of the iteration | 112 | 126 | 140 | 112 | 112 | 98 to 140 | |
+| accepted and rejected points | 110,423 and 23,539 | 109,210 and 22,357 | 116,578 and 24,495 | 110,078 and 23,820 | 94,731 and 20,465 | 45,691 to 56,184 accepted | |
+| Newton iterations | 447,657 | 436,277 | 479,274 | 438,196 | 386,061 | 171,058 to 205,355 | |
+| ms an accepted point | 36.1 | 35.3 | 36.4 | 35.3 | 36.3 | 29.3 to 37.3 | 10 |
+| CPU time (minutes) | 66 | 64 | 71 | 65 | 57 | 23 to 30 (nine runs: 236) | |
 
-The converter and sine runs took about 375 CPU minutes and each about 80 minutes of wall time
-beside the others, and the ten calibration-only runs would add about 400 CPU minutes (the nine
-that ran through took 364; the last of them ran with fewer runs beside it, at 8 ms an
-iteration). In the CI run on a clean clone of 93b6e19 (2026-12-21, `CI=true bash .ci/run` with
-no HOME), the same five runs took the same points and iterations at about 6 ms an iteration
-and 25 ms an accepted point: 47, 44, 49 and 46 minutes of CPU for the converter at tt, ss_hot,
-ss_cold and ff_hot and 40 for the sine. That run exited 0 after 59.8 minutes, with the
-calibration-only bench capped at two minutes. Against the plan's 300 CPU minutes for the whole
-sign-off and CI's limit of 120 minutes, CI therefore runs the converter and sine benches in full
-and caps the calibration-only bench. `make` (calibration and three levels at tt) took 30 minutes of CPU on 2026-12-21 (49
-minutes of wall time beside the fifteen runs), against the 15 minutes asked of it, with the
-OTA and the capacitor pair from their schematics; it printed codes 202, 615 and 925 for -0.3,
-+0.1 and +0.4 V. Each of these targets stands in `signoff/pending`.
+The calibration-only figures are those of the nine mismatch samples that committed; sample 6
+stopped after 16 minutes. The fifteen runs took about 575 CPU minutes, against the plan's 300
+for the whole sign-off, and all of `.ci/run` took 92 minutes against the 60 asked of
+`make check` (CI's limit is 120). A gated cycle costs at least 167 points from the largest step
+of 2 ns alone. `make` (calibration and three levels at tt) took 30 minutes of CPU on
+2026-12-21 (49 minutes of wall time beside fifteen other runs), against the 15 minutes asked of
+it, with the circuit before the CMFB change and the bench clock before its corner; it printed
+codes 202, 615 and 925 for -0.3, +0.1 and +0.4 V. Each of these targets stands in
+`signoff/pending`.
