@@ -535,5 +535,6 @@ phase_gen gave, at ff_low, ss_cold_bcs and ff_hot_wcs: early_ns 0.088, 0.131 and
 
 pd_current stopped at ss_cold_bcs with "timestep too small" at 19.2 ns, in the supply ramp,
 "trouble with node vrefp", so it gave no figure there (it gave 0.00045 uA before the change).
+The bench drives the core from sources, with no co-simulation, and its cause was not looked into.
 At ff_low and ff_hot_wcs it gave 1.504 and 1.636 uA on AVDD, as before (at most 5, row
 pd_current).

@@ -69,3 +69,11 @@ samples 1 to 5 and 7 to 10, against 1.16 to 4.93% before in most of them. Sample
 alpha_error_mismatch row stays in ``signoff/pending`` for that run alone. The converter bench's
 INL fell at the same time from 0.883 to 0.411 LSB at ss_cold and from 0.731 to 0.306 LSB at
 ff_hot.
+
+The fix has a cost at the crossings. With the CMFB held through the sample cycle, the first hold
+starts from the CMFB's warm-up state, and the OTA output common mode in that hold sits 19.7 to
+28.6 mV above VCMO at the slow, cold corners (6.8 to 14.6 mV before). With the input common mode
+50 mV below mid-supply the OTA input common mode then moves by 67.3 mV at ss_cold (57.5 mV
+before) and 50.6 mV at tt (40.1 mV before), against the plan's 45 mV budget (sampling_cm runs of
+2026-12-21 after the change, ``doc/crossings.rst``). The held differential output stays within
+2.8 mV of the input there, and ``signoff/pending`` keeps the miss (crossing_input_cm).

@@ -116,5 +116,5 @@ rows stay in ``signoff/pending``.
 A gated cycle takes 238 to 252 accepted points, of which at least 167 come from the largest step
 of 2 ns alone (333 ns a cycle). That step was set because long steps that landed just before a
 clock edge stopped the runs; the clock's corner at the logic's threshold (note on the
-converter's time step) removed one of the ways in which a clock edge stopped a run, so a longer
+converter's time step) let sample 3 run through the clock edge where it had stopped, so a longer
 largest step is the next thing to run at every corner. No run has tried it yet.

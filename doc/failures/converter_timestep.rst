@@ -183,9 +183,10 @@ shorter step from that point failed.
 
 The same deck with the clock as a piecewise-linear wave of the same timing, whose edges have a
 corner at half the supply, ran the 2.6 us through (2,828 points). With that corner the step that
-crosses the bridge's threshold starts at a breakpoint and is short, so it is seldom rejected;
-a rejected step is the one case that d_cosim cannot undo, since it has already advanced the
-logic to the end of that step. The benches' clock now has that corner; the macro's CLK pin is
+crosses the bridge's threshold starts at a breakpoint and is short. A rejected step is the one
+case that d_cosim cannot undo, since it has already advanced the logic to the end of that step
+(its source, read for this note); that a rejected crossing step made the stop is the reading of
+these two runs, and no run has logged the rejected step itself. The benches' clock now has that corner; the macro's CLK pin is
 unchanged, and the README says how a testbench of your own should drive it.
 
 With the clock's corner, the CMFB change and the 1 ns logic edges, the CI run of 2026-12-21 on a
@@ -194,6 +195,7 @@ ran fourteen of them through, sample 3 included. Mismatch sample 6 of the calibr
 bench stopped at 15.896 us with "trouble with node clk", in the last cycle of its pass n: 0.37 ns
 into the 1 ns ramp of the logic's outputs, which starts 12 ns after the falling clock edge
 crosses half the supply (at 15895.83 ns). That is the kind of stop that sample 10 showed with
-the 0.2 ns ramps, so the longer ramp made it rarer but did not remove it. Its cause is not
+the 0.2 ns ramps, so the longer ramp did not remove it; one run in fifteen stopped this way
+with either ramp, which is too few to tell whether the longer ramp made it rarer. Its cause is not
 found; the stop stays in ``signoff/pending``, and with it the mismatch row, whose sample 6 gives
 no figure.
