@@ -8,6 +8,7 @@
 .csparam cmi={vcmi}
 .csparam count={samples}
 .csparam stop_time={wake+samples*frame}
+.csparam wake_time={wake}
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -282,6 +283,24 @@ if drain_mp4 gt vds_max_v
 end
 echo "largest gate voltage on $vgs_name, drain-source on $vds_name"
 print vgs_max_v vds_max_v
+
+* Check the switch is settled as the record starts: drift of the boost capacitor's shortfall
+* from the supply over the last microsecond off, since the operating point comes from the
+* transient fallback. The shortfall is read rather than the voltage to keep the digits.
+let shortfall = v(avdd) - v(xsw.top) + v(xsw.bottom)
+let shortfall_start = -10
+let shortfall_end = -10
+let t_from = wake_time - 1u
+let t_to = wake_time - 2n
+meas tran shortfall_start find shortfall at=$&t_from
+meas tran shortfall_end find shortfall at=$&t_to
+if shortfall_start gt -10 and shortfall_end gt -10
+  let drift_uv = 1e6 * abs(shortfall_end - shortfall_start)
+  echo boost capacitor $&shortfall_end V short of the supply at the end of the off time
+  print drift_uv
+else
+  echo "a drift read failed"
+end
 
 * supply current while EN has been low for 5 us
 let idd_average = 1

@@ -65,6 +65,7 @@ cl l 0 5f
 save v(xcore.p1) v(xcore.p2) v(xcore.p1e) v(xcore.p2e) v(xcore.p2a) v(xcore.chtin) v(xcore.lat)
 + v(xcore.s_r) v(xcore.w_r) v(xcore.f_r) v(h) v(l) v(xcore.outp) v(xcore.outn)
 + v(xcore.dp) v(xcore.dn) v(xcore.xsub.xhigh.out_1) v(xcore.xsub.xhigh.out_2) v(xcore.xsub.xlow.out_1) v(xcore.xsub.xlow.out_2)
++ v(xcore.chtcm) v(xcore.boot)
 tran 0.1n 2.2u 0 20n uic
 let half = 0.6
 let t = 333.33e-9
@@ -104,6 +105,18 @@ meas tran retime_force_off trig v(xcore.p2) val=half fall=1 td=2.04u targ v(xcor
 meas tran dn_at when v(xcore.dn)=half rise=1 td=1.54u
 meas tran p2a_flip_at when v(xcore.p2a)=half rise=1 td=1.54u
 
+* end of the sample cycle: Ch's top plate must stay open from its last fall until the input
+* switch opens. A fall found before boot's with chtcm low when boot falls means it never closed
+* again in between.
+let boot_at = -1
+let chtcm_at = -1
+let chtcm_level = 2 * half
+meas tran boot_at when v(xcore.boot)=half fall=1 td=1.0u
+if boot_at > 0
+  meas tran chtcm_at when v(xcore.chtcm)=half fall=last from=1.0u to=$&boot_at
+  meas tran chtcm_level find v(xcore.chtcm) at=$&boot_at
+end
+
 let decision_ns = (decided_at - lat_at) * 1e9
 let window_ns = (p2a_at - lat_at) * 1e9
 let dac_margin_ns = (p2a_flip_at - dn_at) * 1e9
@@ -130,5 +143,11 @@ if retime_force_off < retime
 end
 let retime_ns = retime * 1e9
 print decision_ns window_ns dac_margin_ns early_ns gap_ns retime_ns
+if chtcm_at > 0
+  if chtcm_level < half
+    let sample_edge_ns = (boot_at - chtcm_at) * 1e9
+    print sample_edge_ns
+  end
+end
 .endc
 .end

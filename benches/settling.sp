@@ -98,5 +98,27 @@ let vod_one = v(outp_one) - v(outn_one)
 let vod_zero = v(outp_zero) - v(outn_zero)
 wrdata settling.txt vod_one v(xtin_one)
 wrdata settling_zero.txt vod_zero v(xtin_zero)
+
+* Check the hold has settled: drift of each output over 50 ns of p1, ending before p1e falls.
+* The operating point comes from the transient fallback, so a stage still moving would show here.
+let one_start = 10
+let one_end = 10
+let zero_start = 10
+let zero_end = 10
+meas tran one_start find vod_one at=405n
+meas tran one_end find vod_one at=455n
+meas tran zero_start find vod_zero at=405n
+meas tran zero_end find vod_zero at=455n
+if one_start lt 10 and one_end lt 10 and zero_start lt 10 and zero_end lt 10
+  let drift_one = abs(one_end - one_start)
+  let drift_zero = abs(zero_end - zero_start)
+  let drift_uv = 1e6 * drift_one
+  if drift_zero gt drift_one
+    let drift_uv = 1e6 * drift_zero
+  end
+  print drift_uv
+else
+  echo "a drift read failed"
+end
 .endc
 .end

@@ -93,25 +93,45 @@ comes every 12 cycles.
 A calibration runs 2^n rounds of three passes of 14 cycles (pass 0, pass 1, pass n, as in the
 Donacyc architecture, section Calibration). Each pass samples VCAL, forces D_1 in its second
 cycle and takes D_2 to D_13. The engine keeps two sums for each k: pass 0 minus pass n, and
-pass 0 minus pass 1. After the last pass RUN falls and the iteration runs from alpha = 2 and
-beta = 1 until both change by less than 2^-18, for 12 rounds at most. A round takes 14 cycles
-when each averaged decision sum is 0, 1 or 2, as it always is with CAL_AVG = 0:
+pass 0 minus pass 1. With a_j and b_j the averaged sums for decision D_(j+1), j = 1 to 12, and
+r = 1/alpha, they give three polynomials:
 
-* 12 term cycles. Each forms w_k = w_(k-1) * r (w_2 = beta * r in the first) and adds
-  a_k * w_k and b_k * w_k to the two sums in the same cycle.
-* An update cycle. The sums become the new alpha/2 and beta, their change is kept for the
-  convergence check, and the multiplier forms t = (alpha/2) * r for the Newton step.
-* A reciprocal cycle, r <- r * (2 - 2t). One Newton step from the r of the last round squares
-  its relative error, so a round after a large move runs with r off by about the square of that
-  move. The rounds that follow remove it, and the converged round, whose change is below
-  2^-18, leaves r exact to the LSB.
+::
 
-After the converged round one more cycle forms w_1 = beta * r and commits. A converged set with
-alpha in 1.9 to 2.1 and beta in 0.9 to 1.1 is committed, and otherwise CAL_ERR is set and the
-previous set stays. A round whose new alpha leaves 1.5 to 2.5 or whose beta leaves 0.5 to 1.5
-ends the calibration at once with CAL_ERR, so no word can overflow and r never divides by
-zero. Three warm-up cycles follow the iteration before the first sample, because the phases
-and the CMFB refresh stop while RUN is low.
+   Pa(r) = sum a_j r^j      Pb(r) = sum b_j r^j      D(r) = r Pb'(r) = sum j b_j r^j
+
+Pass 0 minus pass 1 is exactly beta, so the loop's r is the root of Pb(r) = 1, and alpha/2 =
+beta Pa(r) gives beta = 1/(2 r Pa(r)). The conversions need only r and w_1 = beta r =
+1/(2 Pa(r)), so these are the two registers that a commit writes.
+
+After the last pass RUN falls and the engine runs Newton's method on Pb(r) = 1 from r = 1/2,
+r <- r - r (Pb(r) - 1) / D(r), for 8 rounds at most. A round takes 16 cycles when each averaged
+decision sum is 0, 1 or 2, as it always is with CAL_AVG = 0:
+
+* 12 term cycles. Each forms w_j = w_(j-1) * r (w_1 = r in the first) and adds a_j * w_j and
+  b_j * w_j to the sums A and B in the same cycle. A third sum adds up the running values of
+  B, so that D = 13 B minus that sum needs no multiplication by j.
+* A slope cycle. D is held at 1/8 or more, a seed of 1/(8D) comes from a table of four
+  entries an octave (within 11%), and the multiplier forms D times the seed.
+* A reciprocal cycle, one Newton step on the seed. The seed is taken afresh in every round
+  because D can move by a third from one round to the next.
+* A ratio cycle, |B - 1| / (8D).
+* A step cycle, r |B - 1| / D, limited to 2^-5. A step below 2^-17 (2^-15 in alpha) ends
+  the iteration, and otherwise r moves by it.
+
+The slope floor and the step limit are there for loops such as alpha 2.096 and beta 1.048 with
+comparator offsets of -100 and +100 mV. D at r = 1/2 is then below 0.1 and Pb(r) = 1 has a
+second root near alpha 1.86, so a full Newton step would leave the window. A round ends the
+calibration with CAL_ERR if A or B leaves 0 to 2 or D reaches 4 (a word could overflow), if
+the new r leaves 1/2.5 to 1/1.5, or if it is round 8 and the step is still 2^-17 or more.
+
+The commit takes 7 cycles after the converged round. A window cycle forms A * r and checks
+r against 1/2.1 to 1/1.9 (alpha 1.9 to 2.1) and A * r against 1/2.2 to 1/1.8 (beta 0.9 to
+1.1). Three pairs of cycles then take Newton steps for w_1 = 1/(2A) from 1 - A/2, and the last
+one commits r and w_1. The r of the converged round is committed, not the stepped one, so that
+A belongs to it. A set outside the window sets CAL_ERR and the previous set stays. Three
+warm-up cycles follow the iteration before the first sample, because the phases and the CMFB
+refresh stop while RUN is low.
 
 PD high stops everything from the next cycle: every mode bit is low and a conversion whose
 decisions are not complete gives no VALID. PD in the cycle of D_11 drops that conversion, and PD
@@ -145,7 +165,7 @@ Schedule from reset
 -------------------
 
 The table counts cycles from the rising edge before RESET_N is released, with CAL_AVG = 0 and
-R rounds of iteration. The commit strobe comes 14R + 1 cycles after the end of pass n.
+R rounds of iteration. The commit strobe comes 16R + 7 cycles after the end of pass n.
 
 .. list-table::
    :header-rows: 1
@@ -159,57 +179,161 @@ R rounds of iteration. The commit strobe comes 14R + 1 cycles after the end of p
      - WARM
    * - 6, 20, 34
      - Sample cycles of pass 0, pass 1 and pass n (each pass takes 14 cycles)
-   * - 48 to 49 + 14R
-     - Iteration with RUN low, 14R + 2 cycles, commit at the rising edge that starts the last
-   * - 50 + 14R to 52 + 14R
+   * - 48 to 55 + 16R
+     - Iteration with RUN low, 16R + 8 cycles, commit at the rising edge that starts the last
+   * - 56 + 16R to 58 + 16R
      - WARM
-   * - 53 + 14R
+   * - 59 + 16R
      - First conversion sample
-   * - 66 + 14R
+   * - 72 + 16R
      - First VALID
 
 In ``donacyc_logic_tb`` a loop with alpha 1.95, beta 0.98 and 2 mV of loop offset converges in
-7 rounds, so the first VALID comes 164 cycles (54.7 us) after RESET_N release. An ideal loop
-commits after one round (first VALID at 80 cycles, 26.7 us). A calibration that has not
-converged after 12 rounds ends with CAL_ERR 168 cycles after pass n, with 169 cycles of RUN
-low.
+3 rounds, so the first VALID comes 120 cycles (40.0 us) after RESET_N release. An ideal loop
+has Pb(1/2) = 1 and commits after one round, 23 cycles after pass n. A calibration whose step
+is still 2^-17 or more in round 8 ends with CAL_ERR 128 cycles after pass n, with 129 cycles of
+RUN low. A window refusal comes 16R + 1 cycles after pass n, and an r out of range ends the
+calibration in the step cycle of its round, 16R cycles after pass n.
 
 When CAL_AVG is above 0 and rounds disagree, an averaged sum that is not 0, 1 or 2 takes one
-more multiplier cycle for each of its two sums, so a round takes 14 to 38 cycles. The CAL_AVG 4
-case of ``donacyc_logic_tb`` took 170 cycles with RUN low for its rounds.
+more multiplier cycle for each of its two sums, so a round takes 16 to 40 cycles. The CAL_AVG 4
+case of ``donacyc_logic_tb`` (150 uV of residue noise) took 83 cycles with RUN low for 3 rounds.
 
-The sweep of ``donacyc_iteration_tb`` (CAL_AVG 0, alpha 1.9 to 2.1 with beta within 0.002 of
-alpha/2, loop offsets of 0 and +-1 mV, comparator offsets up to 100 mV, 288 loops) gives these
-cycles from the end of pass n to the commit strobe:
+``donacyc_iteration_tb`` sweeps random loops at eight values of alpha/(2 beta), with alpha
+uniform in 1.9 to 2.1, each comparator offset uniform in -100 to +100 mV and the loop offset
+uniform in -2 to +2 mV (fixed seeds). With CAL_AVG 4 the loop adds 150 uV of noise to the
+sample and to each comparator input, so the 16 rounds of passes differ and many averaged sums
+are fractional. The table gives the figures of ``make test-logic`` on 2026-12-21. Rounds and
+gated cycles (end of pass n to the commit strobe) are taken over the commits.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 12 16 10 10 10 20 22
 
-   * - Loop
-     - Rounds
-     - Cycles
-   * - alpha 2, beta 1
-     - 1
-     - 15
-   * - alpha 1.9909, beta 0.9957
-     - 4
-     - 57
-   * - alpha 1.9985, beta 0.9995
-     - 4
-     - 57
-   * - alpha 1.995, beta 0.999
-     - 5
-     - 71
-   * - Sweep, median of 236 commits
-     - 5
-     - 71
-   * - Sweep, mean of 236 commits
-     - 5.7
-     - 80.8
-   * - Sweep, longest
-     - 12
-     - 169
+   * - CAL_AVG
+     - alpha/(2 beta)
+     - Loops
+     - Commits
+     - Misses
+     - Rounds, mean / max
+     - Cycles, mean / max
+   * - 0
+     - 0.95
+     - 200
+     - 191
+     - 0
+     - 2.77 / 3
+     - 51.4 / 55
+   * - 0
+     - 0.97
+     - 200
+     - 200
+     - 0
+     - 2.88 / 3
+     - 53.2 / 55
+   * - 0
+     - 0.98
+     - 200
+     - 200
+     - 0
+     - 2.90 / 4
+     - 53.4 / 71
+   * - 0
+     - 0.99
+     - 200
+     - 200
+     - 0
+     - 2.85 / 3
+     - 52.7 / 55
+   * - 0
+     - 1.00
+     - 200
+     - 200
+     - 0
+     - 2.90 / 4
+     - 53.5 / 71
+   * - 0
+     - 1.01
+     - 200
+     - 200
+     - 0
+     - 2.86 / 3
+     - 52.8 / 55
+   * - 0
+     - 1.03
+     - 200
+     - 200
+     - 0
+     - 2.86 / 4
+     - 52.8 / 71
+   * - 0
+     - 1.05
+     - 200
+     - 200
+     - 0
+     - 2.82 / 3
+     - 52.1 / 55
+   * - 4
+     - 0.95
+     - 40
+     - 39
+     - 0
+     - 2.77 / 3
+     - 83.4 / 103
+   * - 4
+     - 0.97
+     - 40
+     - 40
+     - 0
+     - 2.95 / 4
+     - 88.8 / 119
+   * - 4
+     - 0.98
+     - 40
+     - 40
+     - 0
+     - 2.95 / 3
+     - 87.5 / 106
+   * - 4
+     - 0.99
+     - 40
+     - 40
+     - 0
+     - 2.83 / 3
+     - 86.2 / 100
+   * - 4
+     - 1.00
+     - 40
+     - 40
+     - 0
+     - 2.85 / 3
+     - 84.1 / 103
+   * - 4
+     - 1.01
+     - 40
+     - 40
+     - 0
+     - 2.88 / 3
+     - 87.2 / 112
+   * - 4
+     - 1.03
+     - 40
+     - 40
+     - 0
+     - 2.90 / 3
+     - 88.6 / 100
+   * - 4
+     - 1.05
+     - 40
+     - 40
+     - 0
+     - 2.88 / 3
+     - 85.0 / 103
+
+Every loop that did not commit was refused by the window in the engine and in the iteration in
+real numbers alike. Nine have beta above 1.1 (alpha above 2.09 at alpha/(2 beta) = 0.95), and
+one has alpha 1.9000, whose root lies at alpha 1.8997, just below the window. The committed alpha and beta lay
+within 3.1e-5 of the exact root of Pb(r) = 1 in every loop of the testbench (1945 commits).
 
 Number formats
 --------------
@@ -221,32 +345,34 @@ Number formats
    * - Register
      - Format
      - Content
-   * - ``half_alpha``
-     - Q1.22
-     - alpha/2 in the iteration
-   * - ``beta``
-     - Q1.22
-     - beta in the iteration
    * - ``recip``, ``recip_c``
      - Q0.22
-     - r = 1/alpha, working and committed. One Newton step from the last r ends each round.
+     - r = 1/alpha, working and committed
    * - ``weight``, ``weight_c``
-     - Q0.22
-     - w_k, and the committed w_1 = beta * r. ``weight`` holds 2 - 2t (Q1.22) for the
-       reciprocal cycle.
+     - Q1.22, Q0.22
+     - w_j in the term cycles and in a conversion, and the committed w_1 = beta * r
    * - ``acc_u``, ``acc_v``
-     - Q4.22, signed
-     - Sums of a_k * w_k and b_k * w_k, then the change of the round. ``acc_u`` holds
-       1 + D_out + 2^-10 in a conversion, so bits 22 to 13 are the rounded code.
-   * - ``alpha_c``, ``beta_c``
-     - Q2.22, Q1.22
-     - Committed alpha and beta, for the logs only (synthesis removes them)
+     - Q3.22, signed
+     - A and B of a round. ``acc_u`` holds 1 + D_out + 2^-10 in a conversion, so bits 22 to 13
+       are the rounded code.
+   * - ``acc_e``
+     - Q7.22, signed
+     - Sum of the running values of B, for the slope D
+   * - ``slope_inv``
+     - Q0.22
+     - 1/(8D) after the reciprocal cycle
+   * - ``scale``
+     - Q0.22
+     - 1/(2A) in the commit cycles
+   * - ``scratch``
+     - Q0.22
+     - Product kept for the next cycle: D times the seed, the step ratio, A times ``scale``
 
-The multiplier takes a 23-bit and a 22-bit operand and keeps the product columns from 2^-20
-up, two below the result. It reads 1.6 LSB low on average and less than 6 LSB low at most.
-With the columns from 2^-22 up only (21 LSB low at most), the rounding noise of a round is as
-large as the 2^-18 convergence step, and with one Newton step a round many loops settled into a
-cycle between two sets instead of converging.
+The multiplier takes a 23-bit and a 22-bit operand, keeps the product columns from 2^-20 up,
+two below the result, and rounds by adding 2 LSB (half an LSB, and 1.5 LSB for the mean of the
+dropped columns). Truncated products pulled the root up by as much as 6.6e-5 in alpha. Near the
+root the rounding noise of a step stays well below the 2^-17 convergence step, so no loop of the
+testbenches settles into a cycle between two sets.
 
 Co-simulation
 -------------
@@ -295,8 +421,9 @@ flushes it. Times are in ns. Rising-edge events carry the time of that edge.
      - A sample cycle starts. KIND is ``conv``, ``pass0``, ``pass1`` or ``passn``.
    * - ``valid TIME CODE``
      - VALID rises with CODE.
-   * - ``commit TIME ALPHA BETA``
-     - A set is committed.
+   * - ``commit TIME ALPHA BETA ROUNDS``
+     - A set is committed. The wrapper gives ALPHA = 1/r and BETA = w_1/r from the committed
+       registers, and ROUNDS is the number of rounds of the iteration.
    * - ``calerr TIME``
      - A calibration ended without a commit.
    * - ``powerdown TIME``, ``release TIME``
@@ -306,7 +433,14 @@ Tests
 -----
 
 ``make test-logic`` runs four Icarus testbenches in ``tests/logic/`` and fails if any fails.
-Each prints its cases as it goes and ends with ``N passed, N failed``.
+Each prints its cases as it goes and ends with ``N passed, N failed``. The whole target takes
+about 2 minutes.
+
+Both loop testbenches carry the iteration in real numbers: the same Newton steps from r = 1/2
+with the slope held at 1/8 or more, the step limited to 2^-5, the 2^-17 test, the r of the
+converged round as the result, the window at the commit and 8 rounds at most. For every commit
+they also find the exact root of Pb(r) = 1 by Newton steps with the exact slope, and check that
+the committed alpha = 1/r and beta = w_1/r lie within 1e-4 of alpha and beta at that root.
 
 .. list-table::
    :header-rows: 1
@@ -320,58 +454,70 @@ Each prints its cases as it goes and ends with ``N passed, N failed``.
    * - ``donacyc_logic_tb``
      - Drives the logic with a loop in real numbers (V_k = alpha * V_(k-1) - beta * D_k * Vref
        + offset, comparator offsets, residue noise). Checks the commit against the loop
-       (0.05% for alpha 1.95 and beta 0.98 with 2 mV of loop offset) and against the same
-       iteration in real numbers (2e-5), DC codes within 1 LSB, saturation at +-1.2 FS, VALID
-       timing, the wake, PD in the passes and in the iteration with and without a set, CAL
-       during PD, after a release and during a conversion, reset with PD high, CAL_AVG 0, 4
-       and 7, sets out of range, stuck comparators, 150 mV comparator offsets, a loop far from
-       alpha = 2 * beta, and a sweep of alpha, beta, +-100 mV comparator offsets and +-2 mV
-       loop offset. Prints ``failures = N``.
+       (0.05% for alpha 1.95 and beta 0.98 with 2 mV of loop offset), against the iteration in
+       real numbers and the root, 16R + 8 cycles of RUN low, DC codes within 1 LSB, saturation
+       at +-1.2 FS, VALID timing, the wake, PD in the passes and in the iteration with and
+       without a set, CAL during PD, after a release and during a conversion, reset with PD
+       high, CAL_AVG 0, 4 and 7, sets out of range, stuck comparators, 150 mV comparator
+       offsets, a loop far from alpha = 2 * beta, a loop that has not converged after 8 rounds,
+       and a sweep of alpha, beta, +-100 mV comparator offsets and +-2 mV loop offset. Prints
+       ``failures = N``.
    * - ``donacyc_iteration_tb``
-     - Calibrates from reset with the same loop (no noise) over the sweep above, the corners of
-       the commit window, CAL_AVG 1 to 4, two sets that converge outside the window, a loop whose
-       first round leaves alpha 1.5 to 2.5, and one that has not settled after 12 rounds. Checks
-       the outcome against the iteration in real numbers, alpha and beta within 2e-5 of the
-       fixed point of the map, r and w_1 within 2^-18 of 1/alpha and beta/alpha, and 14R + 1
-       cycles to the commit with CAL_AVG 0. Prints ``listed misses = N`` and ``failures = N``.
+     - Calibrates from reset with the same loop: the converter's own loops, the loops of the
+       slope floor (alpha 2.096, beta 1.048, offsets -100 and +100 mV) and of the beta window
+       (alpha 1.9 and 2.1 with beta 1.0), the corners of the commit window, CAL_AVG 1 to 4, the
+       18 loops that cycled between two sets in the earlier iteration and one neighbour of
+       theirs, three sets refused by the
+       window, a loop that leaves the range of r in round 4, one that has not converged after 8
+       rounds, and the sweep above. Checks the outcome against the iteration in real numbers,
+       alpha and beta within 1e-4 of the root, w_1 within 2^-18 of 1/(2 Pa(r)) at the committed
+       r (2^-17 with CAL_AVG above 0), and 16R + 7 cycles to the commit with CAL_AVG 0. A loop
+       that ends in CAL_ERR where the iteration in real numbers commits is a miss. Misses are
+       listed by name in the testbench and do not fail it, and a listed miss that commits is
+       printed as a note. The list is empty. Prints the sweep table, the worst distance from
+       the root, ``listed misses = N`` and ``failures = N``.
    * - ``donacyc_cosim_tb``
      - The bit order of both vectors and every kind of ``logic.log`` line.
 
 ``make synth`` runs the Yosys check, ``read_slang`` then ``synth -top donacyc_logic``, and
 prints ``cells = N``.
 
-.. list-table:: Results
+.. list-table:: Results of ``make test-logic`` and ``make synth`` on 2026-12-21
    :header-rows: 1
    :widths: 50 50
 
    * - Check
      - Result
    * - ``make synth``
-     - 3884 cells
+     - 5350 cells
    * - ``donacyc_reset_tb``
      - 4 passed, 0 failed, no unknown output
    * - ``donacyc_logic_tb``
      - 132 passed, 0 failed
    * - ``donacyc_iteration_tb``
-     - 1040 passed, 0 failed, 18 listed misses
+     - 7802 passed, 0 failed, no listed miss, worst distance from the root 3.07e-5 in alpha
+       and 3.13e-5 in beta
    * - ``donacyc_cosim_tb``
      - 9 passed, 0 failed
 
 Limits
 ------
 
-The iteration converges in a few rounds near alpha = 2 * beta, where capacitor mismatch and
-finite gain put a real loop, and slowly away from that line. A loop with alpha 2.0, beta 0.9
-and 3 mV of loop offset has not converged after 12 rounds (169 cycles with RUN low), and the
-logic sets CAL_ERR although that set lies in the commit window. The same iteration in real
-numbers in the testbench gives the same result.
+The committed r is that of the converged round, whose step was below 2^-17, so alpha lies up
+to about 4e-5 from the root of Pb(r) = 1 (3.1e-5 at most in the testbenches). The window has
+no margin over the range that the iteration serves. At alpha/(2 beta) = 0.95 every loop with
+alpha above 2.09 has beta above 1.1 and is refused. A loop at alpha 1.900 or 2.100 is refused
+when the root of its 12-decision polynomial lies just outside, as for the sweep's loop at alpha
+1.9000 with its root at 1.8997.
 
-Near alpha = 2 with beta 0.1 to 0.2% away from alpha/2, the iteration can settle into a cycle
-between two sets a few LSB apart. Each round then changes alpha/2 by about 12 LSB, above the
-8 LSB of the 2^-18 step, and the logic sets CAL_ERR after 12 rounds where the iteration in real
-numbers commits. ``donacyc_iteration_tb`` lists 18 such loops of its 288, most with alpha 2.0
-and beta 0.998 or 1.001.
+A loop whose slope vanishes near its root converges slowly with the held slope. The loop with
+alpha 1.6, beta 1.2 and comparator offsets of -100 and +100 mV has not converged after 8 rounds
+and ends with CAL_ERR, as the iteration in real numbers does.
 
+With comparator offsets beyond Vref/4 the decisions lose the redundancy, yet Pb(r) = 1 can
+still have a root in the window. An ideal loop with comparator offsets of +150 and -150 mV
+commits alpha 1.99968, as the iteration in real numbers does, and the logic can't detect this.
 With comparator offsets near 100 mV and alpha above 2, the residue leaves its range and the
 decisions saturate. The iteration can then converge to a set a few tenths of a percent off.
-The logic can't detect this, and the sweep keeps alpha at 2.04 or below.
+The logic can't detect this either, and the sweep of ``donacyc_logic_tb`` keeps alpha at 2.04
+or below.

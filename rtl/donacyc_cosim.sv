@@ -97,15 +97,17 @@ module donacyc_cosim (din, dout);
   end
 
   // Outputs of a rising edge are read at the next falling edge and logged
-  // with the time of that rising edge.
+  // with the time of that rising edge. The commit gives alpha = 1/r and
+  // beta = w_1/r, and the rounds of the iteration.
   always @(negedge din[0]) begin
     if (valid === 1'b1) begin
       $fdisplay(log_file, "valid %0.3f %0d", last_rise, code);
       $fflush(log_file);
     end
     if (dut.u_engine.commit_strobe === 1'b1) begin
-      $fdisplay(log_file, "commit %0.3f %.6f %.6f", last_rise,
-                dut.u_engine.alpha_c / 4194304.0, dut.u_engine.beta_c / 4194304.0);
+      $fdisplay(log_file, "commit %0.3f %.6f %.6f %0d", last_rise,
+                4194304.0 / dut.u_engine.recip_c, 1.0 * dut.u_engine.weight_c / dut.u_engine.recip_c,
+                dut.u_engine.rounds);
       $fflush(log_file);
     end
     if (dut.u_engine.fail_strobe === 1'b1) begin

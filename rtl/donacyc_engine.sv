@@ -23,25 +23,45 @@ module donacyc_engine
   output logic       iter_done
 );
 
-  // Steps of an iteration round
-  localparam logic [2:0] STEP_TERMS  = 3'd0;
-  localparam logic [2:0] STEP_UPDATE = 3'd1;
-  localparam logic [2:0] STEP_RECIP  = 3'd2;
-  localparam logic [2:0] STEP_COMMIT = 3'd3;
-  localparam logic [2:0] STEP_IDLE   = 3'd4;
+  // Steps of an iteration round, then of the commit
+  localparam logic [3:0] STEP_TERMS  = 4'd0;
+  localparam logic [3:0] STEP_SLOPE  = 4'd1;
+  localparam logic [3:0] STEP_RECIP  = 4'd2;
+  localparam logic [3:0] STEP_RATIO  = 4'd3;
+  localparam logic [3:0] STEP_MOVE   = 4'd4;
+  localparam logic [3:0] STEP_WINDOW = 4'd5;
+  localparam logic [3:0] STEP_SCALE  = 4'd6;
+  localparam logic [3:0] STEP_WEIGHT = 4'd7;
+  localparam logic [3:0] STEP_IDLE   = 4'd8;
 
-  // Constants in Q1.22 and Q4.22
+  // Constants in Q1.22
   localparam logic [22:0] ONE  = 23'd1 << FRAC;
+  localparam logic [22:0] TWO  = 23'd2 << FRAC;
   localparam logic [21:0] HALF = 22'd1 << (FRAC - 1);
 
   // Offset binary and half an LSB of CODE, added before the decisions
   localparam logic signed [25:0] CODE_START = (26'sd1 <<< FRAC) + (26'sd1 <<< (FRAC - 10));
 
-  // Commit window: alpha 1.9 to 2.1 (as alpha/2), beta 0.9 to 1.1
-  localparam logic [22:0] HALF_ALPHA_MIN = 23'd3984589;
-  localparam logic [22:0] HALF_ALPHA_MAX = 23'd4404019;
-  localparam logic [22:0] BETA_MIN       = 23'd3774874;
-  localparam logic [22:0] BETA_MAX       = 23'd4613734;
+  // Commit window: alpha 1.9 to 2.1 as r = 1/alpha, beta 0.9 to 1.1 as
+  // A r = 1/(2 beta)
+  localparam logic [21:0] RECIP_MIN = 22'd1997288;
+  localparam logic [21:0] RECIP_MAX = 22'd2207528;
+  localparam logic [21:0] AR_MIN    = 22'd1906502;
+  localparam logic [21:0] AR_MAX    = 22'd2330169;
+
+  // Limits of a round: r within 1/2.5 to 1/1.5, a step of r at most 2^-5,
+  // the slope D held at 1/8 or more
+  localparam logic [21:0] ROUND_RECIP_MIN = 22'd1677722;
+  localparam logic [21:0] ROUND_RECIP_MAX = 22'd2796202;
+  localparam logic [21:0] STEP_LIMIT      = 22'd131072;
+  localparam logic [29:0] SLOPE_FLOOR     = 30'd524288;
+
+  // Seeds of 1/(8D) for D in the four quarters of [1/8, 1/4), each within
+  // 11% of the reciprocal; an octave up halves them
+  localparam logic [21:0] SEED_0 = 22'd3774874;
+  localparam logic [21:0] SEED_1 = 22'd3075823;
+  localparam logic [21:0] SEED_2 = 22'd2596474;
+  localparam logic [21:0] SEED_3 = 22'd2246949;
 
   // Cycle that this rising edge ends
   logic [2:0] cur_mode;
@@ -49,25 +69,28 @@ module donacyc_engine
   logic [1:0] cur_pass;
   logic       cur_first;
 
-  // Working set: alpha/2 and beta in Q1.22, r in Q0.22, sums in Q4.22. The
-  // weight register holds w (Q0.22) and, in the reciprocal step, 2 - 2*t.
-  logic        [22:0] half_alpha;
-  logic        [22:0] beta;
+  // Working set: r in Q0.22, the term power w_j in the weight register, the
+  // sums A and B in Q3.22 and the sum of B's prefix sums in Q7.22. The slope
+  // reciprocal holds 1/(8D), the scale register 1/(2A) at the commit.
   logic        [21:0] recip;
   logic        [22:0] weight;
   logic signed [25:0] acc_u;
   logic signed [25:0] acc_v;
+  logic signed [29:0] acc_e;
+  logic        [21:0] slope_inv;
+  logic        [21:0] scale;
+  logic        [21:0] scratch;
+  logic               step_neg;
 
-  // Committed set; alpha_c and beta_c only feed the logs
+  // Committed set: r and w_1 = beta r
   logic [21:0] recip_c;
   logic [21:0] weight_c;
-  logic [23:0] alpha_c;
-  logic [22:0] beta_c;
 
   // Iteration control
-  logic [2:0] step;
+  logic [3:0] step;
   logic [3:0] term;
   logic [3:0] rounds;
+  logic [1:0] refine;
   logic       held;
   logic       done_a;
   logic       done_b;
@@ -156,9 +179,9 @@ module donacyc_engine
     endcase
   end
 
-  // Step decode. A term cycle forms w_k = w_(k-1) * r (beta * r for k = 2)
-  // and adds the simple coefficients at once; a term with another
-  // coefficient is held for one multiplier cycle per such coefficient.
+  // Step decode. A term cycle forms w_j = w_(j-1) * r and adds the simple
+  // coefficients at once; a term with another coefficient is held for one
+  // multiplier cycle per such coefficient.
 
   logic pass_cycle;
   logic conv_sample;
@@ -169,9 +192,7 @@ module donacyc_engine
   logic term_a;
   logic term_b;
   logic term_next;
-  logic update;
-  logic reciprocal;
-  logic commit_step;
+  logic last_term;
   logic commit;
   logic fail;
   logic finish;
@@ -185,8 +206,52 @@ module donacyc_engine
   assign term_a      = terms && held && need_a;
   assign term_b      = terms && held && !need_a && need_b;
   assign term_next   = (power && simple_a && simple_b) || (term_a && !need_b) || term_b;
-  assign reciprocal  = running && (step == STEP_RECIP);
-  assign commit_step = running && (step == STEP_COMMIT);
+  assign last_term   = term_next && (term == 4'(TERMS - 1));
+
+  // Round figures: A and B in the accumulators, the slope D = 13 B minus the
+  // sum of B's prefix sums, and the distance of B from 1
+
+  logic signed [29:0] slope;
+  logic signed [29:0] slope_held;
+  logic signed [25:0] b_error;
+  logic        [25:0] b_distance;
+  logic        [21:0] slope_seed;
+  logic        [21:0] slope_recip;
+  logic        [22:0] slope_quarter;
+  logic        [22:0] b_step;
+  logic        [22:0] recip_gain;
+  logic        [22:0] scale_gain;
+  logic        [22:0] a_term;
+  logic        [22:0] ratio_term;
+
+  assign slope      = (30'(acc_v) <<< 3) + (30'(acc_v) <<< 2) + 30'(acc_v) - acc_e;
+  assign slope_held = (slope < $signed(SLOPE_FLOOR)) ? $signed(SLOPE_FLOOR) : slope;
+  assign b_error    = acc_v - 26'(ONE);
+  assign b_distance = b_error[25] ? 26'(-b_error) : 26'(b_error);
+
+  // Seed 1/(8D) afresh in every round from the leading bits of D, since D can
+  // move by a third between rounds, and refine it once
+  logic [1:0]  slope_quarter_bits;
+  logic [21:0] seed_mantissa;
+
+  assign slope_quarter_bits = slope_held[23] ? slope_held[22:21] : slope_held[22] ? slope_held[21:20]
+                            : slope_held[21] ? slope_held[20:19] : slope_held[20] ? slope_held[19:18]
+                            : slope_held[18:17];
+
+  assign seed_mantissa = (slope_quarter_bits == 2'd0) ? SEED_0 : (slope_quarter_bits == 2'd1) ? SEED_1
+                       : (slope_quarter_bits == 2'd2) ? SEED_2 : SEED_3;
+  assign slope_seed    = slope_held[23] ? (seed_mantissa >> 4) : slope_held[22] ? (seed_mantissa >> 3)
+                       : slope_held[21] ? (seed_mantissa >> 2) : slope_held[20] ? (seed_mantissa >> 1)
+                       : seed_mantissa;
+  assign slope_recip   = (step == STEP_SLOPE) ? slope_seed : slope_inv;
+
+  // Multiplier operands of the slope, step and scale cycles
+  assign slope_quarter = slope_held[24:2];
+  assign b_step        = b_distance[22:0];
+  assign recip_gain    = TWO - {scratch[17:0], 5'b00000};
+  assign scale_gain    = TWO - {scratch, 1'b0};
+  assign a_term        = acc_u[22:0];
+  assign ratio_term    = (scratch[21:19] != 3'd0) ? ONE : {1'b0, scratch[18:0], 3'b000};
 
   // Shared multiplier
 
@@ -194,20 +259,50 @@ module donacyc_engine
   logic [21:0] mul_y;
   logic [21:0] product;
 
-  logic x_alpha;
-  logic x_beta;
-  logic y_coef;
-
-  assign x_alpha = iterating && (step == STEP_UPDATE);
-  assign x_beta  = iterating && (first_term || (step == STEP_COMMIT));
-  assign y_coef  = iterating && (step == STEP_TERMS) && held;
-
-  assign mul_x = ({23{x_alpha}} & acc_u[22:0])
-               | ({23{x_beta}}  & beta)
-               | ({23{!(x_alpha || x_beta)}} & weight);
-  assign mul_y = ({22{y_coef}}                & coef_y)
-               | ({22{iterating && !y_coef}} & recip)
-               | ({22{!iterating}}           & recip_c);
+  always_comb begin
+    mul_x = weight;
+    mul_y = recip_c;
+    if (iterating) begin
+      case (step)
+        STEP_TERMS: begin
+          mul_x = first_term ? ONE : weight;
+          mul_y = held ? coef_y : recip;
+        end
+        STEP_SLOPE: begin
+          mul_x = slope_quarter;
+          mul_y = slope_recip;
+        end
+        STEP_RECIP: begin
+          mul_x = recip_gain;
+          mul_y = slope_inv;
+        end
+        STEP_RATIO: begin
+          mul_x = b_step;
+          mul_y = slope_inv;
+        end
+        STEP_MOVE: begin
+          mul_x = ratio_term;
+          mul_y = recip;
+        end
+        STEP_WINDOW: begin
+          mul_x = a_term;
+          mul_y = recip;
+        end
+        STEP_SCALE: begin
+          mul_x = a_term;
+          mul_y = scale;
+        end
+        STEP_WEIGHT: begin
+          mul_x = scale_gain;
+          mul_y = scale;
+        end
+        default: begin
+          mul_x = weight;
+          mul_y = recip;
+        end
+      endcase
+    end
+  end
 
   donacyc_multiplier u_multiplier (
     .x (mul_x),
@@ -215,43 +310,39 @@ module donacyc_engine
     .p (product)
   );
 
-  // Convergence and range checks. The changes are below 2^-18 in alpha and
-  // beta, so below 8 LSB in alpha/2 and 16 LSB in beta.
+  // Newton step on r: r <- r - r (B - 1) / D. A round whose step moves r by
+  // less than 2^-17 (2^-15 in alpha) has converged. Its own r is committed,
+  // not the stepped one, so that A belongs to the committed r; alpha then
+  // lies within about 4e-5 of the root. A test at 2^-16 left 6.5e-5.
+  // Near alpha 2.1 with opposite comparator offsets of 100 mV, D at r = 1/2
+  // is below 0.1, so the slope is held at 1/8 and the step at 2^-5.
 
-  logic small_u;
-  logic small_v;
-  logic converged;
-  logic sane;
-  logic in_window;
+  logic        [21:0] recip_step;
+  logic        [22:0] recip_next;
+  logic               converged;
+  logic               round_sane;
+  logic               recip_sane;
+  logic               in_window;
 
-  assign small_u   = (acc_u[25:3] == '0) || ((acc_u[25:3] == '1) && (acc_u[2:0] != 3'd0));
-  assign small_v   = (acc_v[25:4] == '0) || ((acc_v[25:4] == '1) && (acc_v[3:0] != 4'd0));
-  assign converged = small_u && small_v;
+  assign recip_step = (product > STEP_LIMIT) ? STEP_LIMIT : product;
+  assign recip_next = step_neg ? {1'b0, recip} + {1'b0, recip_step} : {1'b0, recip} - {1'b0, recip_step};
+  assign converged  = (product[21:5] == '0);
 
-  // New alpha in 1.5 to 2.5 and beta in 0.5 to 1.5, or the words could overflow
-  assign sane = (acc_u[25:23] == 3'd0) && ((acc_u[22:20] == 3'b011) || (acc_u[22:20] == 3'b100))
-             && (acc_v[25:23] == 3'd0) && ((acc_v[22:21] == 2'b01) || (acc_v[22:21] == 2'b10));
+  // A and B in 0 to 2 and D below 4, or a word could overflow
+  assign round_sane = (acc_u[25:23] == 3'd0) && (acc_u[22:0] != '0)
+                   && (acc_v[25:23] == 3'd0) && (acc_v[22:0] != '0)
+                   && (slope_held[29:24] == '0);
+  assign recip_sane = !recip_next[22] && (recip_next[21:0] >= ROUND_RECIP_MIN) && (recip_next[21:0] <= ROUND_RECIP_MAX);
+  assign in_window  = (recip >= RECIP_MIN) && (recip <= RECIP_MAX) && (product >= AR_MIN) && (product <= AR_MAX);
 
-  function automatic logic at_least(input logic [22:0] x, input logic [22:0] k);
-    logic carry;
-    carry = 1'b1;
-    for (int i = 0; i < 23; i++)
-      carry = k[i] ? (x[i] && carry) : (x[i] || carry);
-    return carry;
-  endfunction
-
-  assign in_window = at_least(half_alpha, HALF_ALPHA_MIN) && !at_least(half_alpha, HALF_ALPHA_MAX + 23'd1)
-                  && at_least(beta, BETA_MIN) && !at_least(beta, BETA_MAX + 23'd1);
-
-  assign update = running && (step == STEP_UPDATE) && sane;
-  assign commit = commit_step && in_window;
-  assign fail   = (commit_step && !in_window)
-               || (running && (step == STEP_UPDATE) && !sane)
-               || (reciprocal && !converged && (rounds == 4'(MAX_ROUNDS)));
+  assign commit = running && (step == STEP_WEIGHT) && (refine == 2'd2);
+  assign fail   = running && (((step == STEP_SLOPE) && !round_sane)
+                           || ((step == STEP_MOVE) && !converged && (!recip_sane || (rounds == 4'(MAX_ROUNDS - 1))))
+                           || ((step == STEP_WINDOW) && !in_window));
   assign finish = commit || fail;
   assign shift  = deciding || term_next;
 
-  // Accumulator u: alpha/2 in the iteration, the code in a conversion
+  // Accumulator u: A in the iteration, the code in a conversion
 
   logic        [25:0] u_base;
   logic        [25:0] u_mag;
@@ -261,12 +352,11 @@ module donacyc_engine
   assign u_base = (conv_sample ? CODE_START : '0) | ((conv_sample || first_term) ? '0 : acc_u);
   assign u_mag  = ({26{conv_decide && (d_plus || d_minus)}} & {3'b000, weight})
                 | ({26{power && one_a}} & {4'b0000, product})
-                | ({26{(power && two_a) || term_a}} & {3'b000, product, 1'b0})
-                | ({26{update}}         & {3'b000, half_alpha});
-  assign u_neg  = (conv_decide && d_minus) || ((power || term_a) && head_a[6]) || update;
+                | ({26{(power && two_a) || term_a}} & {3'b000, product, 1'b0});
+  assign u_neg  = (conv_decide && d_minus) || ((power || term_a) && head_a[6]);
   assign u_sum  = u_base + (u_mag ^ {26{u_neg}}) + 26'(u_neg);
 
-  // Accumulator v: beta in the iteration
+  // Accumulator v: B in the iteration
 
   logic        [25:0] v_base;
   logic        [25:0] v_mag;
@@ -275,9 +365,8 @@ module donacyc_engine
 
   assign v_base = first_term ? '0 : acc_v;
   assign v_mag  = ({26{power && one_b}} & {4'b0000, product})
-                | ({26{(power && two_b) || term_b}} & {3'b000, product, 1'b0})
-                | ({26{update}}         & {3'b000, beta});
-  assign v_neg  = ((power || term_b) && head_b[6]) || update;
+                | ({26{(power && two_b) || term_b}} & {3'b000, product, 1'b0});
+  assign v_neg  = (power || term_b) && head_b[6];
   assign v_sum  = v_base + (v_mag ^ {26{v_neg}}) + 26'(v_neg);
 
   // Registers
@@ -287,19 +376,21 @@ module donacyc_engine
       cur_cycle     <= 4'd0;
       cur_pass      <= PASS_0;
       cur_first     <= 1'b0;
-      half_alpha    <= ONE;
-      beta          <= ONE;
       recip         <= HALF;
       weight        <= '0;
       acc_u         <= '0;
       acc_v         <= '0;
+      acc_e         <= '0;
+      slope_inv     <= '0;
+      scale         <= '0;
+      scratch       <= '0;
+      step_neg      <= 1'b0;
       recip_c       <= '0;
       weight_c      <= '0;
-      alpha_c       <= '0;
-      beta_c        <= '0;
       step          <= STEP_TERMS;
       term          <= 4'd0;
       rounds        <= 4'd0;
+      refine        <= 2'd0;
       held          <= 1'b0;
       done_a        <= 1'b0;
       done_b        <= 1'b0;
@@ -317,40 +408,83 @@ module donacyc_engine
       cur_pass  <= seq_pass;
       cur_first <= seq_first;
 
-      // Start values while the passes run, new values after each round
-      if (pass_cycle || update) begin
-        half_alpha <= pass_cycle ? ONE : acc_u[22:0];
-        beta       <= pass_cycle ? ONE : acc_v[22:0];
-      end
-      if (pass_cycle || reciprocal)
-        recip <= pass_cycle ? HALF : product;
+      // Start from r = 1/2 while the passes run
+      if (pass_cycle)
+        recip <= HALF;
+      else if (running && (step == STEP_MOVE) && !converged)
+        recip <= recip_next[21:0];
 
-      // Take one Newton step r <- r * (2 - alpha * r) a round, from the r of
-      // the last round. Where alpha moved by d, the next round runs with r
-      // off by about (d / alpha)^2, and the rounds that follow remove that
-      // error before the converged round.
-      if (converting || power || update)
-        weight <= conv_sample ? {1'b0, weight_c} : update ? {~product, 1'b1} : {1'b0, product};
+      if (converting || power)
+        weight <= conv_sample ? {1'b0, weight_c} : {1'b0, product};
 
       acc_u <= u_sum;
       acc_v <= v_sum;
+
+      // Sum of B's prefix sums, one for each completed term
+      if (first_term)
+        acc_e <= term_next ? 30'(signed'(v_sum)) : '0;
+      else if (term_next)
+        acc_e <= acc_e + 30'(signed'(v_sum));
+
+      // Slope reciprocal: y <- y (2 - 8 D y) on y = 1/(8D)
+      if (running && (step == STEP_SLOPE)) begin
+        scratch   <= product;
+        slope_inv <= slope_recip;
+      end
+      if (running && (step == STEP_RECIP))
+        slope_inv <= product;
+
+      // Step size |B - 1| / (8D), then r |B - 1| / D
+      if (running && (step == STEP_RATIO)) begin
+        scratch  <= product;
+        step_neg <= b_error[25];
+      end
+
+      // Scale w_1 = 1/(2A): 1 - A/2 is the first Newton step from 1/2
+      if (running && (step == STEP_WINDOW))
+        scale <= 22'(ONE - {1'b0, acc_u[22:1]});
+      if (running && (step == STEP_SCALE))
+        scratch <= product;
+      if (running && (step == STEP_WEIGHT))
+        scale <= product;
 
       // Iteration steps
       if (!iterating) begin
         step   <= STEP_TERMS;
         rounds <= 4'd0;
+        refine <= 2'd0;
       end else if (running) begin
         if (finish)
           step <= STEP_IDLE;
-        else if (term_next && (term == 4'(TERMS - 1)))
-          step <= STEP_UPDATE;
-        else if (update)
-          step <= STEP_RECIP;
-        else if (reciprocal)
-          step <= converged ? STEP_COMMIT : STEP_TERMS;
-
-        if (update)
-          rounds <= rounds + 4'd1;
+        else begin
+          case (step)
+            STEP_TERMS:
+              if (last_term)
+                step <= STEP_SLOPE;
+            STEP_SLOPE:
+              step <= STEP_RECIP;
+            STEP_RECIP:
+              step <= STEP_RATIO;
+            STEP_RATIO:
+              step <= STEP_MOVE;
+            STEP_MOVE: begin
+              rounds <= rounds + 4'd1;
+              step   <= converged ? STEP_WINDOW : STEP_TERMS;
+            end
+            STEP_WINDOW: begin
+              refine <= 2'd0;
+              step   <= STEP_SCALE;
+            end
+            STEP_SCALE:
+              step <= STEP_WEIGHT;
+            STEP_WEIGHT: begin
+              refine <= refine + 2'd1;
+              step   <= STEP_SCALE;
+            end
+            default:
+              step <= STEP_IDLE;
+          endcase
+        end
       end
 
       if (!terms)
@@ -369,8 +503,6 @@ module donacyc_engine
       if (commit) begin
         recip_c  <= recip;
         weight_c <= product;
-        alpha_c  <= {half_alpha, 1'b0};
-        beta_c   <= beta;
         ready    <= 1'b1;
         cal_err  <= 1'b0;
       end else if (fail) begin

@@ -15,9 +15,8 @@ module donacyc_multiplier #(
 
   // Sum the partial products from column KEEP up, two columns below the
   // result. Dropping the rest costs 1.6 LSB on average and under 6 LSB at
-  // most, always downwards. Without the two guard columns (21 LSB at most)
-  // the rounding noise of a round reaches the 2^-18 convergence step, and
-  // some loops cycle between two sets instead of converging.
+  // most, always downwards; without the two guard columns it was up to
+  // 21 LSB.
   always_comb begin
     sum = '0;
     for (int i = 0; i < 22; i++) begin
@@ -28,7 +27,9 @@ module donacyc_multiplier #(
     end
   end
 
-  // Every caller keeps the product below 1
-  assign p = sum[43:22];
+  // Round: half an LSB, and 1.5 LSB for the mean of the dropped columns.
+  // Truncated products pulled the root of the iteration up by as much as
+  // 6.6e-5 in alpha. Every caller keeps the product below 1.
+  assign p = 22'((sum + (45'd4 << 21)) >> 22);
 
 endmodule

@@ -21,7 +21,7 @@ package donacyc_pkg;
   localparam int CONV_CYCLES = 12;
   localparam int PASS_CYCLES = 14;
   localparam int TERMS       = 12;
-  localparam int MAX_ROUNDS  = 12;
+  localparam int MAX_ROUNDS  = 8;
   localparam int MAX_AVERAGE = 4;
 
   // Fixed-point scale: 22 fraction bits in every word

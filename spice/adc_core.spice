@@ -30,8 +30,12 @@ xcalx calx scb CALNEG DVDD DVSS sg13g2_nor2b_1
 xcalxb calxb calx DVDD DVSS sg13g2_inv_1
 
 * hold capacitor
+* The sample ends when p2e falls. Ch's top plate also goes to VCMI in p1e of the sample cycle,
+* gated by the logic's own SAMPLE and not the retimed one: the retimed bit is still high when
+* p1e of the next cycle rises, and closed the top plate again until the bottom-plate switch had
+* opened (note on the sampling race).
 xcho cho s_r DVDD DVSS sg13g2_inv_1
-xchtcm chtcm s_r p1e p2e DVDD DVSS sg13g2_a21o_1
+xchtcm chtcm SAMPLE p1e p2e DVDD DVSS sg13g2_a21o_1
 xtrkb trkb p1 act DVDD DVSS sg13g2_nand2_1
 xchtin chtin trkb DVDD DVSS sg13g2_inv_1
 

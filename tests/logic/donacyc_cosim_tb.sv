@@ -85,6 +85,7 @@ module donacyc_cosim_tb;
     integer valids;
     integer commits;
     integer calerrs;
+    integer rounds;
     integer powerdowns;
     integer releases;
     integer order_ok;
@@ -174,7 +175,8 @@ module donacyc_cosim_tb;
           if (code != 717)
             code_errors = code_errors + 1;
         end else if (word == "commit") begin
-          void'($sscanf(line, "%s %f %f %f", word, t, alpha, beta));
+          if ($sscanf(line, "%s %f %f %f %d", word, t, alpha, beta, rounds) != 5)
+            rounds = -1;
           commits = commits + 1;
         end else if (word == "calerr") begin
           calerrs = calerrs + 1;
@@ -188,8 +190,8 @@ module donacyc_cosim_tb;
     end
 
     check("log: passes in order", passes == "pass0 pass1 passn pass0 pass1 passn ", passes);
-    check("log: one commit of 2 and 1", (commits == 1) && (alpha > 1.9999) && (alpha < 2.0001) && (beta > 0.9999) && (beta < 1.0001),
-          $sformatf("%0d commits, alpha %.6f beta %.6f", commits, alpha, beta));
+    check("log: one commit of 2 and 1", (commits == 1) && (alpha > 1.9999) && (alpha < 2.0001) && (beta > 0.9999) && (beta < 1.0001)
+          && (rounds == 1), $sformatf("%0d commits, alpha %.6f beta %.6f, %0d rounds", commits, alpha, beta, rounds));
     check("log: VALID 13 cycles after sample", (valids > 5) && (time_errors == 0),
           $sformatf("%0d VALIDs, %0d timing errors", valids, time_errors));
     check("log: codes", code_errors == 0, $sformatf("%0d wrong codes of %0d", code_errors, valids));

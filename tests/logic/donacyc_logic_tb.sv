@@ -82,6 +82,7 @@ module donacyc_logic_tb;
   integer warm_cycles     = 0;
   integer run_low_streak  = 0;
   integer iteration_length = 0;
+  integer commit_rounds   = 0;
   integer conv_samples [0:63];
   logic   reset_seen      = 1'b0;
 
@@ -187,6 +188,7 @@ module donacyc_logic_tb;
 
     if (dut.u_engine.commit_strobe) begin
       commits = commits + 1;
+      commit_rounds = dut.u_engine.rounds;
       last_commit_cycle = cycle;
       iteration_length = run_low_streak;
     end
@@ -211,12 +213,13 @@ module donacyc_logic_tb;
     end
   endtask
 
+  // The engine keeps r = 1/alpha and w_1 = beta r
   function automatic real committed_alpha();
-    return dut.u_engine.alpha_c / SCALE;
+    return SCALE / dut.u_engine.recip_c;
   endfunction
 
   function automatic real committed_beta();
-    return dut.u_engine.beta_c / SCALE;
+    return 1.0 * dut.u_engine.weight_c / dut.u_engine.recip_c;
   endfunction
 
   function automatic real error_pct(input real value, input real truth);
@@ -227,52 +230,68 @@ module donacyc_logic_tb;
     return (x < 0.0) ? -x : x;
   endfunction
 
-  // The iteration in real numbers, on the decisions that the passes gave.
-  // Status: 1 commit, 0 no commit.
-  task automatic reference(input integer average, output real alpha, output real beta, output integer status, output integer rounds);
-    real a;
-    real b;
-    real r;
+  // Pa(r), Pb(r) and the slope D = r Pb'(r) on the averaged decision sums
+  task automatic polynomials(input integer average, input real r, output real pa, output real pb, output real slope);
     real w;
-    real u;
-    real v;
     real scale;
-    bit  converged;
-    a = 2.0;
-    b = 1.0;
     scale = 1.0 / (1 << average);
-    status = 0;
-    rounds = 12;
-    for (int round = 0; round < 12; round++) begin
-      r = 1.0 / a;
-      w = b * r;
-      u = 0.0;
-      v = 0.0;
-      for (int k = 2; k <= 13; k++) begin
-        u = u + (sums[0][k] - sums[2][k]) * scale * w;
-        v = v + (sums[0][k] - sums[1][k]) * scale * w;
-        w = w * r;
-      end
-      u = 2.0 * u;
-      if ((u < 1.5) || (u >= 2.5) || (v < 0.5) || (v >= 1.5)) begin
-        rounds = round + 1;
-        alpha = u;
-        beta  = v;
-        return;
-      end
-      converged = (abs_real(u - a) < 1.0 / 262144.0) && (abs_real(v - b) < 1.0 / 262144.0);
-      a = u;
-      b = v;
-      if (converged) begin
-        rounds = round + 1;
-        status = ((a >= 1.9) && (a <= 2.1) && (b >= 0.9) && (b <= 1.1)) ? 1 : 0;
-        alpha = a;
-        beta  = b;
-        return;
-      end
+    w = 1.0;
+    pa = 0.0;
+    pb = 0.0;
+    slope = 0.0;
+    for (int j = 1; j <= 12; j++) begin
+      w = w * r;
+      pa = pa + (sums[0][j + 1] - sums[2][j + 1]) * scale * w;
+      pb = pb + (sums[0][j + 1] - sums[1][j + 1]) * scale * w;
+      slope = slope + j * (sums[0][j + 1] - sums[1][j + 1]) * scale * w;
     end
-    alpha = a;
-    beta  = b;
+  endtask
+
+  // The iteration in real numbers, on the decisions that the passes gave:
+  // Newton steps on Pb(r) = 1 from r = 1/2, the slope held at 1/8 or more,
+  // the step at 2^-5 or less, and the r of the converged round as the result.
+  // Status: 1 commit, 0 no commit.
+  task automatic reference(input integer average, output real r, output integer status, output integer rounds);
+    real pa;
+    real pb;
+    real slope;
+    real move;
+    r = 0.5;
+    status = 0;
+    for (int round = 1; round <= donacyc_pkg::MAX_ROUNDS; round++) begin
+      rounds = round;
+      polynomials(average, r, pa, pb, slope);
+      if ((pa <= 0.0) || (pa >= 2.0) || (pb <= 0.0) || (pb >= 2.0) || (slope >= 4.0))
+        return;
+      move = r * (pb - 1.0) / ((slope < 0.125) ? 0.125 : slope);
+      if (abs_real(move) < 1.0 / 131072.0) begin
+        status = ((1.0 / r >= 1.9) && (1.0 / r <= 2.1) && (2.0 * r * pa >= 1.0 / 1.1) && (2.0 * r * pa <= 1.0 / 0.9)) ? 1 : 0;
+        return;
+      end
+      if (move > 1.0 / 32.0)
+        move = 1.0 / 32.0;
+      if (move < -1.0 / 32.0)
+        move = -1.0 / 32.0;
+      r = r - move;
+      if ((r < 1.0 / 2.5) || (r > 1.0 / 1.5))
+        return;
+    end
+  endtask
+
+  // Exact root of Pb(r) = 1 near r, by Newton steps with the exact slope
+  task automatic root(input integer average, input real r0, output real alpha, output real beta);
+    real r;
+    real pa;
+    real pb;
+    real slope;
+    r = r0;
+    for (int i = 0; i < 60; i++) begin
+      polynomials(average, r, pa, pb, slope);
+      r = r - r * (pb - 1.0) / slope;
+    end
+    polynomials(average, r, pa, pb, slope);
+    alpha = 1.0 / r;
+    beta  = 1.0 / (2.0 * r * pa);
   endtask
 
   // Ideal code of the loop: the loop offset refers to the input through sum(r^k)
@@ -370,19 +389,21 @@ module donacyc_logic_tb;
     integer result;
     integer status;
     integer rounds;
-    real    ref_alpha;
-    real    ref_beta;
+    real    ref_recip;
+    real    root_alpha;
+    real    root_beta;
     CAL_AVG = average[2:0];
     apply_reset(1'b0);
     wait_calibration(4000, result);
-    reference(average > 4 ? 4 : average, ref_alpha, ref_beta, status, rounds);
+    reference(average > 4 ? 4 : average, ref_recip, status, rounds);
     committed = (result == 1);
-    if (result == 1)
+    if (result == 1) begin
+      root(average > 4 ? 4 : average, (status == 1) ? ref_recip : 1.0 / committed_alpha(), root_alpha, root_beta);
       check({name, " matches reference"}, (status == 1)
-            && (abs_real(committed_alpha() - ref_alpha) < 2.0e-5) && (abs_real(committed_beta() - ref_beta) < 2.0e-5),
-            $sformatf("alpha %.6f ref %.6f, beta %.6f ref %.6f, %0d rounds in %0d cycles",
-                      committed_alpha(), ref_alpha, committed_beta(), ref_beta, rounds, iteration_length));
-    else
+            && (abs_real(committed_alpha() - root_alpha) < 1.0e-4) && (abs_real(committed_beta() - root_beta) < 1.0e-4),
+            $sformatf("alpha %.6f root %.6f, beta %.6f root %.6f, %0d rounds (reference %0d) in %0d cycles",
+                      committed_alpha(), root_alpha, committed_beta(), root_beta, commit_rounds, rounds, iteration_length));
+    end else
       check({name, " matches reference"}, (result == 0) && (status == 0),
             $sformatf("no commit (result %0d), reference status %0d after %0d rounds", result, status, rounds));
   endtask
@@ -483,14 +504,16 @@ module donacyc_logic_tb;
     begin
       integer status;
       integer rounds;
-      real    ref_alpha;
-      real    ref_beta;
-      reference(0, ref_alpha, ref_beta, status, rounds);
-      check("iteration matches reference", (status == 1) && (abs_real(committed_alpha() - ref_alpha) < 2.0e-5)
-            && (abs_real(committed_beta() - ref_beta) < 2.0e-5),
-            $sformatf("reference alpha %.6f beta %.6f after %0d rounds", ref_alpha, ref_beta, rounds));
-      check("rounds of at most 20 cycles", iteration_cycles <= 20 * rounds + 6,
-            $sformatf("%0d cycles for %0d rounds", iteration_cycles, rounds));
+      real    ref_recip;
+      real    root_alpha;
+      real    root_beta;
+      reference(0, ref_recip, status, rounds);
+      root(0, ref_recip, root_alpha, root_beta);
+      check("iteration matches reference", (status == 1) && (abs_real(committed_alpha() - root_alpha) < 1.0e-4)
+            && (abs_real(committed_beta() - root_beta) < 1.0e-4),
+            $sformatf("reference commits after %0d rounds, root alpha %.6f beta %.6f", rounds, root_alpha, root_beta));
+      check("rounds of 16 cycles", iteration_cycles == 16 * commit_rounds + 8,
+            $sformatf("%0d cycles for %0d rounds", iteration_cycles, commit_rounds));
     end
 
     // DC levels and saturation
@@ -800,15 +823,19 @@ module donacyc_logic_tb;
       end
     end
 
-    // Far from alpha = 2*beta the iteration has not converged after 12 rounds
+    // Far from alpha = 2*beta
     set_loop(2.0, 0.9, 0.003, 0.0, 0.0);
     calibrate_from_reset("alpha 2.00 beta 0.90", 0, committed);
-    check("alpha 2.00 beta 0.90: CAL_ERR", !committed && CAL_ERR, $sformatf("CAL_ERR %b after %0d cycles", CAL_ERR, iteration_length));
 
-    // Offsets beyond the calibration range
+    // A slope that vanishes near the root: the held slope takes more than 8 rounds
+    set_loop(1.6, 1.2, 0.0, -0.100, 0.100);
+    calibrate_from_reset("alpha 1.60 beta 1.20", 0, committed);
+    check("alpha 1.60 beta 1.20: CAL_ERR after 8 rounds", !committed && CAL_ERR && (iteration_length == 16 * donacyc_pkg::MAX_ROUNDS + 1),
+          $sformatf("CAL_ERR %b after %0d cycles", CAL_ERR, iteration_length));
+
+    // Offsets beyond the calibration range: the decisions still give a root
     set_loop(2.0, 1.0, 0.0, 0.15, -0.15);
     calibrate_from_reset("offsets 150 mV", 0, committed);
-    check("offsets 150 mV: CAL_ERR", !committed && CAL_ERR, $sformatf("READY %b CAL_ERR %b", READY, CAL_ERR));
 
     // Checks kept over the whole run
     check("no unknown outputs", unknown_outputs == 0, $sformatf("%0d", unknown_outputs));
