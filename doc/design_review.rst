@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan, and who reported faults only with a failing case. A second reading of the plan and the
 specification added two cases (S1 and S2). The first whole-converter cut was reviewed in turn
-(F1 to F8), and its mismatch runs added F9. The table keeps each fault, how severe it was, what the design does about it and
-which test or run covers it. A run that is not built yet is marked
-pending, and the matching row stands in ``signoff/pending``.
+(F1 to F8), and its mismatch runs added F9. The design with the corners closed and the core
+drawn was reviewed again (G1 to G5), and the Newton iteration that replaced the fixed-point map
+was given, before it was built, to a reviewer who saw only the specification, the plan and the
+proposed iteration (I1 to I8). The table keeps each fault, how severe it was, what the design
+does about it and which test or run covers it. A run that is not built yet is marked pending,
+and the matching row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +189,97 @@ pending, and the matching row stands in ``signoff/pending``.
      - Both CMFB switch sets are closed in every reset cycle, as in the warm-up
        (doc/failures/calibration_input_mismatch.rst).
      - alpha_error_mismatch, ten samples in CI (0.0012 to 0.0253% in the nine that ran through; see R10)
+   * - G1
+     - The calibrated slope is 1024 * g_in / g_cal codes/V, where g_in and g_cal are the gains of
+       the VIN and VCAL paths to the first hold, since Cs/Cf, the OTA gain, the DAC reference and
+       the loop offset cancel in alpha and beta but the sampling gains do not. CI measured 1032.05
+       codes/V at tt and ss_hot, 1042.91 at ss_cold and 1025.57 at ff_hot, so a model with ideal
+       sampling misses the transistors by up to 9 LSB.
+     - model_agreement fails at three corners
+     - The cause is removed (G2), and the sampling_gain bench prints g_in, g_cal and both offsets at
+       every corner for the model.
+     - sampling_gain and sampling_gain_mismatch, every corner (see G2); model_agreement (pending)
+   * - G2
+     - Ch's top-plate control was (retimed SAMPLE and p1e) or p2e. At the end of each sample cycle
+       p1e of the next cycle rose while the retimed SAMPLE was still high, so the top plate closed
+       onto VCMI again and opened only with the bottom-plate switch. The sample took that switch's
+       signal-dependent charge at an instant set by the retiming latch, and no phase_gen row looked
+       at the control.
+     - Bottom-plate sampling lost while every row passed
+     - The top-plate control takes the logic's own SAMPLE, which has fallen half a cycle before
+       (doc/failures/sampling_race.rst). The same check found no such race on the capacitor pair's
+       top plates or the comparators' threshold networks.
+     - phase_sample_edge, every corner (0.447 ns at ff_hot to 0.991 ns at ss_cold, against 0.011 ns
+       with the old control); sampling_gain_mismatch (0.0029 to 0.0063% at tt, ss_hot and ff_hot;
+       see signoff/pending for ss_cold)
+   * - G3
+     - The committed sets sit at alpha / (2 beta) = 0.977 to 0.989, where the fixed-point map needed
+       8 to 10 of its 12 rounds. Its 2^-18 test lay inside the rounding of 22 fraction bits, so the
+       iteration locked into a cycle of two sets and ended in CAL_ERR in a few percent of loops.
+     - Calibration fails in a few percent of parts
+     - Newton's method on Pb(r) = 1 with the exact slope (G4), a 2^-17 test on the step of r, and a
+       multiplier that rounds (doc/failures/iteration_limit_cycle.rst).
+     - donacyc_iteration_tb over alpha / (2 beta) 0.95 to 1.05, CAL_AVG 0 and 4, comparator offsets
+       up to 100 mV and loop offsets up to 2 mV: 1,945 commits, no miss, 2.8 to 2.9 rounds on
+       average, committed alpha within 3.1e-5 of the root (``make test-logic``, 2026-12-21)
+   * - G4
+     - A Newton step with the slope 2 - D leaves the commit range, because D = r * Pb'(r) runs from
+       0.31 to 2.16 over the plan's ranges.
+     - The product fails if built that way
+     - The slope is D itself, computed in the same round from the prefix sums of B.
+     - the same sweep and its directed cases
+   * - G5
+     - SNDR on the model at ss_hot with 250 uV of noise and the coefficient spread of 16 rounds is
+       about 58.1 to 58.3 dB, so the stretch row needs the OTA noise from .noise at about 160 uV or
+       less.
+     - Margin on the stretch row
+     - None yet. The model takes the OTA term from .noise.
+     - sndr and sndr_stretch on the model (pending)
+   * - I1
+     - Near alpha 2.1 with comparator offsets of -100 and +100 mV, D at r = 1/2 is 0.089, between
+       two roots, and an abort below D = 0.2 ends in CAL_ERR although the root 2.096 is in range.
+     - Calibration fails in such parts
+     - The slope is held at 1/8 or more and a step of r at 2^-5, with no abort on D.
+     - directed case in donacyc_iteration_tb (commits alpha 2.096059)
+   * - I2
+     - A beta window applied in every round, on A taken at r = 1/2, refuses loops that commit when
+       it is applied at the converged r (alpha 1.900 and 2.100 at beta 1.000 with offsets of 100 mV).
+     - Calibration fails in 2.5% of loops
+     - The rounds check only what keeps the words from overflowing. The alpha and beta window is
+       applied once, at the commit.
+     - directed cases in donacyc_iteration_tb (both commit)
+   * - I3
+     - The window of alpha 1.9 to 2.1 and beta 0.9 to 1.1 has no margin over the loops the
+       iteration must serve: alpha 2.095 at alpha / (2 beta) = 0.95 needs beta 1.1026.
+     - Such loops end in CAL_ERR
+     - None. The window is the plan's, and the iteration in real numbers refuses the same loops.
+     - the sweep counts them as refused by both (10 of 1,960 loops)
+   * - I4
+     - The prefix sum and 13 B are near 12 and 13 in every loop, beyond a word that holds -2 to 2.
+     - Every calibration fails if the words saturate
+     - Both words are 30 bits wide, with 7 integer bits.
+     - every commit of the logic tests
+   * - I5
+     - D reaches 2.195 with one decision flipped by noise, beyond a word that holds D below 2.
+     - CAL_ERR in noisy parts
+     - D is held below 4.
+     - the CAL_AVG 4 sweep with 150 uV of residue noise
+   * - I6
+     - With CAL_AVG 1 to 4 a coefficient that is not 0, +-1 or +-2 costs a multiplier cycle, so a
+       round takes up to 36 cycles.
+     - Longer calibration with averaging
+     - None. The sweep measures it: 84 to 89 gated cycles on average with CAL_AVG 4.
+     - the CAL_AVG 4 sweep
+   * - I7
+     - The planted logic fault "alpha update loses its factor of 2" has no counterpart in the new
+       engine, whose registers are r and w_1.
+     - A planted fault no longer fits
+     - The fault will be planted on w_1 when the logic bench is built.
+     - fault_alpha_update (pending)
+   * - I8
+     - The number of rounds was not given, and a slope carried from the round before can be 10%
+       off, because D moves by up to a third between rounds.
+     - Calibration could stop early
+     - Eight rounds at most, and 1/D is seeded afresh every round from a table within 11% and
+       refined once.
+     - the sweep: at most 4 rounds, and 6 in the directed case of I1

@@ -14,13 +14,16 @@ xbootp AVDD AVSS VINP chbp BOOT BOOTB bootstrap_switch
 xbootn AVDD AVSS VINN chbn BOOT BOOTB bootstrap_switch
 
 * Calibration input, straight for +Vcal and crossed for -Vcal. VCAL sits within 0.07 V of
-* mid-rail, where an NMOS alone is near off at ss_cold, so each is a transmission gate. At 4u/4u
-* it is under 28 kohm over the residue range at ss_cold (2u/4u: 49 kohm), a 17 ns time constant
-* on Ch, so Ch settles from either end of the range within 100 ns of the sample cycle.
-xcalsp VCALP chbp CALS CALSB AVDD AVSS mdac_tg wn=4u wp=4u
-xcalsn VCALN chbn CALS CALSB AVDD AVSS mdac_tg wn=4u wp=4u
-xcalxp VCALN chbp CALX CALXB AVDD AVSS mdac_tg wn=4u wp=4u
-xcalxn VCALP chbn CALX CALXB AVDD AVSS mdac_tg wn=4u wp=4u
+* mid-rail, where an NMOS alone is near off at ss_cold, so each is a transmission gate.
+* After a reset from a held residue VCMI still moves as p2e falls, and Ch's bottom plate lags it
+* by the gate's resistance times Ch. The resistance differs between VCALP and VCALN, so the lag
+* shows as a gain between the straight and crossed samples. 16u/16u, with the 45 kohm divider in
+* the bias generator, gives 0.024% at ss_cold,
+* where 4u/4u (about 28 kohm) gave 0.26%.
+xcalsp VCALP chbp CALS CALSB AVDD AVSS mdac_tg wn=16u wp=16u
+xcalsn VCALN chbn CALS CALSB AVDD AVSS mdac_tg wn=16u wp=16u
+xcalxp VCALN chbp CALX CALXB AVDD AVSS mdac_tg wn=16u wp=16u
+xcalxn VCALP chbn CALX CALXB AVDD AVSS mdac_tg wn=16u wp=16u
 
 * hold capacitor, four 125 fF units a side (kT/C budget, 0.5 pF)
 xchp1 chtp chbp cap_cmim w=9.08e-6 l=9.08e-6 m=1

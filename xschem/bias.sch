@@ -138,79 +138,79 @@ C {lab_pin.sym} 1060 810 0 0 {name=l69 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1060 780 0 0 {name=l70 sig_type=std_logic lab=AVSS}
 T {MDB W=2u L=0.13u ng=1} 1100 740 0 0 0.25 0.25 {}
 T {divider bottom switch, small against the string} 1100 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 780 0 0 {name=RD1 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 780 0 0 {name=RD1 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 750 0 0 {name=l71 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 1560 810 0 0 {name=l72 sig_type=std_logic lab=DA1}
-T {RD1 w=1u l=19.1u (4.97 kohm)} 1600 740 0 0 0.25 0.25 {}
-T {divider unit, 18 equal segments; 89 kohm in all settles VCMI within 1.2 us of PD release} 1600 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 780 0 0 {name=RD2 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD1 w=1u l=9.55u (2.5 kohm)} 1600 740 0 0 0.25 0.25 {}
+T {divider unit, 18 equal segments; 45 kohm in all puts 9 kohm behind VCMI, which then moves by only 0.006 mV/ns as p2e falls after the OTA is reset from a held residue at ss_cold} 1600 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 780 0 0 {name=RD2 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 750 0 0 {name=l73 sig_type=std_logic lab=DA1}
 C {lab_pin.sym} 2080 810 0 0 {name=l74 sig_type=std_logic lab=DA2}
-T {RD2 w=1u l=19.1u (4.97 kohm)} 2120 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RD3 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD2 w=1u l=9.55u (2.5 kohm)} 2120 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RD3 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 0 {name=l75 sig_type=std_logic lab=DA2}
 C {lab_pin.sym} 0 1070 0 0 {name=l76 sig_type=std_logic lab=DA3}
-T {RD3 w=1u l=19.1u (4.97 kohm)} 40 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 520 1040 0 0 {name=RD4 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD3 w=1u l=9.55u (2.5 kohm)} 40 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 1040 0 0 {name=RD4 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1010 0 0 {name=l77 sig_type=std_logic lab=DA3}
 C {lab_pin.sym} 520 1070 0 0 {name=l78 sig_type=std_logic lab=DA4}
-T {RD4 w=1u l=19.1u (4.97 kohm)} 560 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=RD5 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD4 w=1u l=9.55u (2.5 kohm)} 560 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=RD5 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1010 0 0 {name=l79 sig_type=std_logic lab=DA4}
 C {lab_pin.sym} 1040 1070 0 0 {name=l80 sig_type=std_logic lab=DA5}
-T {RD5 w=1u l=19.1u (4.97 kohm)} 1080 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 1040 0 0 {name=RD6 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD5 w=1u l=9.55u (2.5 kohm)} 1080 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1560 1040 0 0 {name=RD6 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1010 0 0 {name=l81 sig_type=std_logic lab=DA5}
 C {lab_pin.sym} 1560 1070 0 0 {name=l82 sig_type=std_logic lab=DA6}
-T {RD6 w=1u l=19.1u (4.97 kohm)} 1600 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 1040 0 0 {name=RD7 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD6 w=1u l=9.55u (2.5 kohm)} 1600 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 1040 0 0 {name=RD7 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 1010 0 0 {name=l83 sig_type=std_logic lab=DA6}
 C {lab_pin.sym} 2080 1070 0 0 {name=l84 sig_type=std_logic lab=DA7}
-T {RD7 w=1u l=19.1u (4.97 kohm)} 2120 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD8 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD7 w=1u l=9.55u (2.5 kohm)} 2120 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD8 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 0 {name=l85 sig_type=std_logic lab=DA7}
 C {lab_pin.sym} 0 1330 0 0 {name=l86 sig_type=std_logic lab=DA8}
-T {RD8 w=1u l=19.1u (4.97 kohm)} 40 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 520 1300 0 0 {name=RD9 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD8 w=1u l=9.55u (2.5 kohm)} 40 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 1300 0 0 {name=RD9 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1270 0 0 {name=l87 sig_type=std_logic lab=DA8}
 C {lab_pin.sym} 520 1330 0 0 {name=l88 sig_type=std_logic lab=VREFO}
-T {RD9 w=1u l=19.1u (4.97 kohm)} 560 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 1300 0 0 {name=RD10 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD9 w=1u l=9.55u (2.5 kohm)} 560 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1040 1300 0 0 {name=RD10 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1270 0 0 {name=l89 sig_type=std_logic lab=VREFO}
 C {lab_pin.sym} 1040 1330 0 0 {name=l90 sig_type=std_logic lab=DC1}
-T {RD10 w=1u l=19.1u (4.97 kohm)} 1080 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 1300 0 0 {name=RD11 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD10 w=1u l=9.55u (2.5 kohm)} 1080 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1560 1300 0 0 {name=RD11 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1270 0 0 {name=l91 sig_type=std_logic lab=DC1}
 C {lab_pin.sym} 1560 1330 0 0 {name=l92 sig_type=std_logic lab=DC2}
-T {RD11 w=1u l=19.1u (4.97 kohm)} 1600 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 1300 0 0 {name=RD12 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD11 w=1u l=9.55u (2.5 kohm)} 1600 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 1300 0 0 {name=RD12 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 1270 0 0 {name=l93 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 2080 1330 0 0 {name=l94 sig_type=std_logic lab=DC3}
-T {RD12 w=1u l=19.1u (4.97 kohm)} 2120 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RD13 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD12 w=1u l=9.55u (2.5 kohm)} 2120 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RD13 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1530 0 0 {name=l95 sig_type=std_logic lab=DC3}
 C {lab_pin.sym} 0 1590 0 0 {name=l96 sig_type=std_logic lab=VCMI}
-T {RD13 w=1u l=19.1u (4.97 kohm)} 40 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 520 1560 0 0 {name=RD14 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD13 w=1u l=9.55u (2.5 kohm)} 40 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 1560 0 0 {name=RD14 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1530 0 0 {name=l97 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 520 1590 0 0 {name=l98 sig_type=std_logic lab=DE1}
-T {RD14 w=1u l=19.1u (4.97 kohm)} 560 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 1560 0 0 {name=RD15 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD14 w=1u l=9.55u (2.5 kohm)} 560 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1040 1560 0 0 {name=RD15 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1530 0 0 {name=l99 sig_type=std_logic lab=DE1}
 C {lab_pin.sym} 1040 1590 0 0 {name=l100 sig_type=std_logic lab=DE2}
-T {RD15 w=1u l=19.1u (4.97 kohm)} 1080 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 1560 0 0 {name=RD16 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD15 w=1u l=9.55u (2.5 kohm)} 1080 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1560 1560 0 0 {name=RD16 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1530 0 0 {name=l101 sig_type=std_logic lab=DE2}
 C {lab_pin.sym} 1560 1590 0 0 {name=l102 sig_type=std_logic lab=DE3}
-T {RD16 w=1u l=19.1u (4.97 kohm)} 1600 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 1560 0 0 {name=RD17 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD16 w=1u l=9.55u (2.5 kohm)} 1600 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 1560 0 0 {name=RD17 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 1530 0 0 {name=l103 sig_type=std_logic lab=DE3}
 C {lab_pin.sym} 2080 1590 0 0 {name=l104 sig_type=std_logic lab=DE4}
-T {RD17 w=1u l=19.1u (4.97 kohm)} 2120 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RD18 w=1e-6 l=19.1e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {RD17 w=1u l=9.55u (2.5 kohm)} 2120 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RD18 w=1e-6 l=9.55e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1790 0 0 {name=l105 sig_type=std_logic lab=DE4}
 C {lab_pin.sym} 0 1850 0 0 {name=l106 sig_type=std_logic lab=DB}
-T {RD18 w=1u l=19.1u (4.97 kohm)} 40 1780 0 0 0.25 0.25 {}
+T {RD18 w=1u l=9.55u (2.5 kohm)} 40 1780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1820 0 0 {name=MOT l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1790 0 0 {name=l107 sig_type=std_logic lab=OT}
 C {lab_pin.sym} 500 1820 0 1 {name=l108 sig_type=std_logic lab=VBN}

@@ -71,14 +71,5 @@ ff_hot     0.447             0.99779   0.99772   0.0063
 Calibration input at ss_cold
 ----------------------------
 
-At ss_cold the mismatch row still fails, for another reason. When the OTA is reset from a held
-residue at the start of a sample cycle that follows a decision cycle, VCMO falls from 0.542 V to
-0.335 V within 90 ns and is back only to 0.520 V, still rising at 0.6 mV/ns, when the cycle ends
-(0.547 V after the warm-up). VCMI follows it by about 60 mV and is still rising at 0.05 mV/ns when
-p2e falls, against a 3 mV swing and 0.001 mV/ns in the sample that follows the warm-up. Ch's top
-plate follows VCMI, and each bottom plate lags it by the resistance of its switch times Ch. Through
-the calibration transmission gates the lag is 0.46 mV on the VCALP side and 0.12 mV on the VCALN
-side, and the difference changes sign between the straight and crossed samples, so it shows as a
-gain of 1.0023. Through the bootstrapped input switch the lag is 20 uV a side and 1.5 uV
-differential. With the calibration gates widened to 16u/16u in a copy of the ss_cold run folder,
-the mismatch fell to 0.075%. This failure is open.
+The mismatch row still failed at ss_cold after this fix, for another reason, which the note
+"Calibration path gained on the input path at ss_cold" describes with its fix.

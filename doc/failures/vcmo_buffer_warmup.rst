@@ -55,11 +55,12 @@ Fix
 MOP is four units (20u/0.5u). MOC, MOD and MOS are 2 um long, MOC and MOD 2.5 um wide, so that
 OC and OG sit high enough for MOD to stay saturated, and MOS (8u/2u) balances with MOP alone.
 The tail MOT is two units, which slews COC back after the kick, and ROZ is 26 kohm, whose zero
-lifts the phase at the crossover of the heavily loaded warm-up loop. The divider has 89 kohm in
-all. In the MDAC the output reset gates are 16u/16u, and the outputs now settle within 8.3 mV of
+lifts the phase at the crossover of the heavily loaded warm-up loop. The divider had 89 kohm in
+all, and was later halved to 45 kohm for the sampling gain at ss_cold (note on the sampling gain
+at ss_cold). In the MDAC the output reset gates are 16u/16u, and the outputs now settle within 8.3 mV of
 VCMO in warm-up at ss_cold.
 
-The bias generator now draws 67.7 uA at tt, against 40.7 uA before: the divider takes 6.7 uA
+With the 89 kohm divider the bias generator drew 67.7 uA at tt, against 40.7 uA before: the divider takes 6.7 uA
 more, MOP 15 uA more and the tail 5 uA more. The buffer's margin is 76 to 87 degrees at the four
 corners, and the warm-up errors are within 0.35 mV. The startup row still holds (a ratio of
 0.99994 at ss_cold, the lowest), and the power-down current at ff_hot is 1.66 uA, against
