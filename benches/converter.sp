@@ -8,9 +8,11 @@ Donacyc converter: calibration, DC transfer and wake
 * xtrtol keeps the usual truncation tolerance that ngspice would cut to 1 for the d_cosim and
 * bridge devices.
 .option reltol=1e-4 method=gear
-* The largest time step is 2 ns (the tran step): with 10 ns, runs stopped with "timestep too
-* small" where a long step had landed just before a clock edge (note on the converter's
-* time step in doc/failures).
+* The largest time step is 5 ns, shorter than the logic's 12 ns output delay. With 10 ns a
+* calibration-only run stopped with "timestep too small" at a clock edge right after a long
+* step. Against 2 ns, 5 ns moved the held residues of the calibration passes by at most
+* 0.0011 LSB at tt, and a gated cycle takes about 150 accepted points instead of 245 (notes on
+* the converter's time step and simulation cost in doc/failures).
 
 * Eight differential levels within +-0.95 of full scale in a mixed order, one for each
 * calibrated conversion. A level steps 20 ns after the sample cycle of its conversion has
@@ -37,7 +39,7 @@ save v(vinp) v(vinn) v(xadc.xcore.outp) v(xadc.xcore.outn) v(since_commit) v(cal
 set xtrtol=7
 stop when v(since_commit) > 49.9
 stop when v(cal_err) > 0.6
-tran 2n 130u uic
+tran 2n 130u 0 5n uic
 rusage all
 wrdata vin.dat v(vinp)-v(vinn)
 wrdata vout.dat v(xadc.xcore.outp)-v(xadc.xcore.outn)

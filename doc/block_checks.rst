@@ -11,7 +11,7 @@ the schematic, run on 2026-12-21. The OTA gain bench has no row and runs from
 Calibration input switch
 ------------------------
 
-Ch's bottom plate takes VCAL through a 4u/4u transmission gate for one 333 ns sample cycle.
+Ch's bottom plate takes VCAL through a 16u/16u transmission gate for one 333 ns sample cycle.
 ``benches/calswitch.sp`` holds the bottom plate at either end of the residue range (0.25 V
 above or below mid-rail on each side), closes the straight or the crossed switch of the MDAC
 through a kit-cell driver, and reads the bottom plate against the VCAL pin it is connected to as
@@ -19,7 +19,7 @@ the top plate opens, 12 ns before the cycle ends. The figure is the worst of the
 difference of 1 mV between the calibration passes moves alpha by about 0.4%, so the limit of
 50 uV keeps this error within a tenth of the alpha_error row.
 
-.. list-table:: calswitch, 2026-12-21
+.. list-table:: calswitch, 16u/16u gates, signoff sim runs of 2026-12-21
    :header-rows: 1
 
    * - Figure
@@ -30,13 +30,45 @@ difference of 1 mV between the calibration passes moves alpha by about 0.4%, so 
      - ff_hot
    * - error_uv (uV)
      - at most 50
-     - 0.028
-     - 3.82
-     - 1.35
-     - 0.92
+     - 0.021
+     - 1.61
+     - 0.83
+     - 0.40
 
 The errors are junction leakage, not settling. The single 1u NMOS of the first cut left
-191 mV at ss_cold on the same bench.
+191 mV at ss_cold on the same bench, and the 4u/4u gates that followed it left at most 3.82 uV.
+The gates were widened to 16u/16u for the sampling gain at ss_cold (next section).
+
+First-hold gain of the input and calibration paths
+--------------------------------------------------
+
+The calibrated slope is 1024 * g_in / g_cal codes/V, where g_in and g_cal are the gains with
+which VIN and VCAL reach the first hold, so the two paths must match. ``benches/sampling_gain.sp``
+runs the analog core with the mode bits driven as the logic drives them: four warm-up cycles,
+then samples of VIN at +-0.125 V and of VCAL straight and crossed, each followed by its first
+hold, read 5 ns before p1 ends. It prints both gains and offsets for the model, and the row
+sampling_gain_mismatch holds g_in / g_cal within 0.05%. The phase_gen bench holds the
+fall of Ch's top-plate control at least 0.1 ns before the input switch opens
+(phase_sample_edge).
+
+.. list-table:: sampling_gain, signoff sim runs of 2026-12-21
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - gain_mismatch_pct (%)
+     - at most 0.05
+     - 0.0021
+     - 0.0019
+     - 0.0243
+     - 0.0074
+
+With 4u/4u calibration gates and the 89 kohm VCMI divider the ss_cold figure was 0.261%
+(``doc/failures/sampling_gain_sscold.rst``).
 
 Flip-around settling through the MDAC switches
 ----------------------------------------------

@@ -27,7 +27,7 @@ and the matching row stands in ``signoff/pending``.
      - A fault escapes its row
      - A third pass at -Vcal gives alpha = 2 * (Dres_0 - Dres_n), which takes the offset out of
        beta. The logic bench checks beta and the codes of known DC levels.
-     - the converter bench's DC transfer, every corner in CI (0.306 to 0.430 LSB); logic bench and
+     - the converter bench's DC transfer, every corner in CI (0.357 to 0.396 LSB); logic bench and
        the planted alpha-update fault (pending)
    * - R2
      - Timing the wake from PD release to VALID reads 5.67 us even with a dead OTA, because the
@@ -35,13 +35,13 @@ and the matching row stands in ``signoff/pending``.
      - Row passes while the product fails
      - The wake figure runs to the first VALID whose code is within 1 LSB of the steady-state
        code of the same input, after calibration and 10 us of power-down.
-     - the converter bench's wake, every corner in CI (5.635 us)
+     - the converter bench's wake, every corner in CI (5.634 us)
    * - R3
      - A phase-margin budget of 60 degrees in hold equals the limit, and corners move the margin
        by 2 to 3 degrees.
      - Likely row failure at one corner
      - The OTA is sized for 65 degrees in hold at the worst corner.
-     - stability, met at every corner (82.8 degrees at ss_cold)
+     - stability, met at every corner (83.6 degrees at ss_cold)
    * - R4
      - Sampled kT/C noise alone is 210 uV at 125 C; with Cc of 0.5 pF the OTA adds 221 uV, which
        leaves 57.6 dB before calibration noise.
@@ -90,17 +90,17 @@ and the matching row stands in ``signoff/pending``.
        at ss_cold.
      - Margin on alpha in mismatch
      - The third pass is -Vcal with the same common mode. VCMI is set near 0.28 * AVDD.
-     - alpha_error, every corner in CI (at most 0.044%); alpha_error_mismatch, ten samples in CI
-       (at most 0.0253% in the nine that ran through; pending, since sample 6 stopped with
-       "timestep too small", doc/failures/converter_timestep.rst)
+     - alpha_error, every corner in CI (at most 0.0206%); alpha_error_mismatch, ten samples in CI
+       (at most 0.0292%), both from the signoff sim runs of 2026-12-21
    * - R11
      - The cost estimate left out the kit-cell drivers, the calibration inside the wake bench and
        the fault reruns: about 280 CPU minutes, over CI's limit on two cores.
      - CI limit at risk
      - Budget of 200 CPU minutes, 400 points in an active cycle and 30 in a gated one, devices
        counted on the first whole deck.
-     - CPU table in the README; the whole-converter runs are over budget (about 575 CPU minutes
-       and 92 minutes of CI in the run named there), and CI runs all fifteen in full
+     - CPU table in the README; the fifteen whole-converter runs took 158 CPU minutes in the
+       signoff sim runs of 2026-12-21 (575 before the 5 ns step and the Newton iteration), and CI
+       runs all fifteen in full
    * - R12
      - A DC-gain budget of 66 dB minimum with less than 0.03% variation over the swing
        contradicts itself.
@@ -130,7 +130,7 @@ and the matching row stands in ``signoff/pending``.
      - Margin on INL at the hot corners
      - No OTA change yet. The gain at 0, +-0.25 and +-0.5 V per side is recorded at every corner
        (ota_gain, doc/block_checks.rst), for the model to take.
-     - ota_gain outside CI; converter inl_max_lsb in CI (0.430 LSB at ss_hot, 0.306 LSB at ff_hot)
+     - ota_gain outside CI; converter inl_max_lsb in CI (0.357 LSB at ss_hot, 0.396 LSB at ff_hot)
    * - F2
      - The wake figure is 17 cycles or a whole conversion later, so a first code that misses by
        more than 1 LSB fails the row. ss_cold was untested.
@@ -139,7 +139,7 @@ and the matching row stands in ``signoff/pending``.
        the OTA output common mode settle within 1.2 us of PD release and the three warm-up
        cycles (doc/failures/vcmo_buffer_warmup.rst).
      - warmup rows warmup_current, warmup_vcmi, warmup_vcmo and warmup_common_mode, every corner;
-       converter wake_us in CI, every corner (5.635 us, ss_cold included)
+       converter wake_us in CI, every corner (5.634 us, ss_cold included)
    * - F3
      - The bootstrapped switch puts 1.47 V across a device at ff_hot for about 120 ps.
      - Reliability
@@ -156,9 +156,9 @@ and the matching row stands in ``signoff/pending``.
      - The single-NMOS calibration switches barely conduct at VCALP at ss_cold, so passes 0, 1
        and n sampled different inputs and nothing committed.
      - Blocks the alpha rows at ss_cold and in mismatch
-     - 4u/4u transmission gates with complement controls
-       (doc/failures/calibration_switch_sscold.rst).
-     - calswitch_error, every corner (3.8 uV at ss_hot); converter alpha_error in CI, every corner;
+     - Transmission gates with complement controls (doc/failures/calibration_switch_sscold.rst),
+       4u/4u and later 16u/16u for the sampling gain at ss_cold (G2).
+     - calswitch_error, every corner (1.6 uV at ss_hot); converter alpha_error in CI, every corner;
        alpha_error_mismatch (see R10)
    * - F6
      - The D = 0 short and the Cs sample gates were 2u/4u (13 and 29 ns at ss_cold), and the
@@ -166,7 +166,7 @@ and the matching row stands in ``signoff/pending``.
      - Margin on settling
      - Both are 16u/16u. The settling bench carries the MDAC's own switches and D = 0 short,
        loaded by both comparators (doc/failures/mdac_midrail_switches.rst).
-     - settling, every corner (57.3 ns at ss_cold, OTA and capacitor pair extracted)
+     - settling, every corner (57.2 ns at ss_cold, OTA and capacitor pair extracted)
    * - F7
      - The DAC switches opened with p2a, which also latched the comparators, so each p2 started
        on the previous decision.
@@ -179,7 +179,7 @@ and the matching row stands in ``signoff/pending``.
      - A loop can oscillate unseen at a corner
      - The limits hold stability_buffer. The buffer was rebuilt when its warm-up loop failed at
        ff_hot.
-     - stability_buffer, every corner (75.6 degrees at tt, the least)
+     - stability_buffer, every corner (74.9 degrees at tt, the least)
    * - F9
      - In the sample cycle the OTA is open loop, its outputs held at VCMO, which is also the
        CMFB's reference, while the CMFB switched on p1 and p2 as in a conversion. In mismatch
@@ -188,7 +188,7 @@ and the matching row stands in ``signoff/pending``.
      - alpha_error_mismatch missed in seven of nine samples (up to 4.93%)
      - Both CMFB switch sets are closed in every reset cycle, as in the warm-up
        (doc/failures/calibration_input_mismatch.rst).
-     - alpha_error_mismatch, ten samples in CI (0.0012 to 0.0253% in the nine that ran through; see R10)
+     - alpha_error_mismatch, ten samples in CI (0.0010 to 0.0292%, signoff sim runs of 2026-12-21)
    * - G1
      - The calibrated slope is 1024 * g_in / g_cal codes/V, where g_in and g_cal are the gains of
        the VIN and VCAL paths to the first hold, since Cs/Cf, the OTA gain, the DAC reference and
@@ -198,7 +198,8 @@ and the matching row stands in ``signoff/pending``.
      - model_agreement fails at three corners
      - The cause is removed (G2), and the sampling_gain bench prints g_in, g_cal and both offsets at
        every corner for the model.
-     - sampling_gain and sampling_gain_mismatch, every corner (see G2); model_agreement (pending)
+     - sampling_gain and sampling_gain_mismatch, every corner; the calibrated slope within 0.07%
+       of 1024 codes/V at every corner (see G2); model_agreement (pending)
    * - G2
      - Ch's top-plate control was (retimed SAMPLE and p1e) or p2e. At the end of each sample cycle
        p1e of the next cycle rose while the retimed SAMPLE was still high, so the top plate closed
@@ -209,9 +210,11 @@ and the matching row stands in ``signoff/pending``.
      - The top-plate control takes the logic's own SAMPLE, which has fallen half a cycle before
        (doc/failures/sampling_race.rst). The same check found no such race on the capacitor pair's
        top plates or the comparators' threshold networks.
-     - phase_sample_edge, every corner (0.447 ns at ff_hot to 0.991 ns at ss_cold, against 0.011 ns
-       with the old control); sampling_gain_mismatch (0.0029 to 0.0063% at tt, ss_hot and ff_hot;
-       see signoff/pending for ss_cold)
+     - phase_sample_edge, every corner (0.447 ns at ff_hot to 0.990 ns at ss_cold, against 0.011 ns
+       with the old control); sampling_gain_mismatch, every corner (at most 0.0243%, at ss_cold,
+       once the calibration gates were widened, doc/failures/sampling_gain_sscold.rst); the
+       converter's calibrated slope, 1023.47 codes/V at tt, ss_hot and ss_cold and 1024.69 at
+       ff_hot (signoff sim runs of 2026-12-21)
    * - G3
      - The committed sets sit at alpha / (2 beta) = 0.977 to 0.989, where the fixed-point map needed
        8 to 10 of its 12 rounds. Its 2^-18 test lay inside the rounding of 22 fraction bits, so the

@@ -93,6 +93,20 @@ proc cycle_kinds {events first_edge_ns} {
     return [list $active $gated]
 }
 
+# Rounds of the iteration that the first commit logged after alpha and beta
+proc commit_rounds {events} {
+    foreach event $events {
+        if {[lindex $event 0] eq "commit"} {
+            set rounds [lindex $event 4]
+            if {![string is integer -strict $rounds] || $rounds < 1} {
+                error "the commit event gives no count of rounds: '$event'"
+            }
+            return $rounds
+        }
+    }
+    error "the event log holds no commit"
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "cost.tcl"} {
     set folder $env(SIGNOFF_DIR)
     set first_edge 50.0
@@ -102,7 +116,9 @@ if {[info exists argv0] && [file tail $argv0] eq "cost.tcl"} {
         set wave [file join $folder vin.dat]
     }
     set counts [cycle_points $wave $first_edge]
-    lassign [cycle_kinds [measure::read_events [file join $folder logic.log]] $first_edge] active gated
+    set events [measure::read_events [file join $folder logic.log]]
+    lassign [cycle_kinds $events $first_edge] active gated
+    set rounds [commit_rounds $events]
     set totals [run_totals [file join $folder run.log]]
     set points [expr {[dict get $totals accepted] + [dict get $totals rejected]}]
     puts [format "cost: %d accepted and %d rejected time points, %d Newton iterations, %.0f s" \
@@ -111,6 +127,6 @@ if {[info exists argv0] && [file tail $argv0] eq "cost.tcl"} {
     puts [format "cost: %.1f ms an accepted point, %.2f ms an iteration" \
         [expr {1e3 * [dict get $totals seconds] / [dict get $totals accepted]}] \
         [expr {1e3 * [dict get $totals seconds] / [dict get $totals iterations]}]]
-    puts [format "cost: median accepted points %s in an active cycle (calibration passes), %s in a gated cycle (iteration, %d cycles)" \
-        [median_points $counts $active] [median_points $counts $gated] [llength $gated]]
+    puts [format "cost: median accepted points %s in an active cycle (calibration passes), %s in a gated cycle (iteration, %d cycles, %d rounds)" \
+        [median_points $counts $active] [median_points $counts $gated] [llength $gated] $rounds]
 }

@@ -68,5 +68,22 @@ test kinds-no-commit {a log without a commit fails} -body {
     catch {cycle_kinds [list [list sample 2050.0 pass0]] 50.0}
 } -result 1
 
+test rounds-first-commit {the rounds come from the first commit, not a later one} -body {
+    set events [list [list sample 100.0 pass0] [list commit 2000.0 2.01 1.02 3] [list commit 9000.0 1.99 0.99 5]]
+    commit_rounds $events
+} -result 3
+
+test rounds-missing {a commit without a count of rounds fails} -body {
+    catch {commit_rounds [list [list commit 2000.0 2.01 1.02]]}
+} -result 1
+
+test rounds-garbled {a count of rounds that is no whole number fails} -body {
+    catch {commit_rounds [list [list commit 2000.0 2.01 1.02 2.5]]}
+} -result 1
+
+test rounds-no-commit {a log without a commit fails} -body {
+    catch {commit_rounds [list [list sample 100.0 pass0]]}
+} -result 1
+
 cleanupTests
 file delete -force [temporaryDirectory]
