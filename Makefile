@@ -118,9 +118,9 @@ build/rtl/donacyc_cosim_tb.vvp: $(LOGIC_RTL) rtl/donacyc_cosim.sv tests/logic/do
 	@mkdir -p build/rtl
 	iverilog -g2012 -s donacyc_cosim_tb -o $@ $^
 
-build/rtl/%.vvp: $(LOGIC_RTL) tests/logic/%.sv
+build/rtl/%.vvp: $(LOGIC_RTL) tests/logic/%.sv tests/logic/donacyc_reference.svh
 	@mkdir -p build/rtl
-	iverilog -g2012 -s $* -o $@ $^
+	iverilog -g2012 -I tests/logic -s $* -o $@ $(filter %.sv,$^)
 
 # Run every test even after a failure, and fail at the end
 test-logic: $(LOGIC_TESTS:%=build/rtl/%.vvp)

@@ -56,8 +56,7 @@ the sample cycle, and gives no figure if chtcm closes again in between. The old 
 sampling_gain_mismatch holds their ratio within 0.05%.
 
 With the fix, ``signoff sim signoff/donacyc.toml phase_gen`` and ``sampling_gain`` at each corner
-gave these figures (run folders build/signoff/sampa_phase_CORNER and
-build/signoff/sampa_gain_CORNER, 2026-12-21):
+gave these figures (runs of 2026-12-21, before the calibration gates were widened):
 
 =========  ================  ========  ========  ===================
 Corner     sample_edge_ns    g_in      g_cal     gain_mismatch_pct
@@ -73,3 +72,11 @@ Calibration input at ss_cold
 
 The mismatch row still failed at ss_cold after this fix, for another reason, which the note
 "Calibration path gained on the input path at ss_cold" describes with its fix.
+
+Calibrated slope
+----------------
+
+With both fixes the converter bench's best-fit line over its eight levels is
+512.00 + 1023.47 codes/V at tt, ss_hot and ss_cold and 512.00 + 1024.69 codes/V at ff_hot
+(``signoff sim signoff/donacyc.toml converter`` at each corner, 2026-12-21), against 1032.05,
+1032.05, 1042.91 and 1025.57 codes/V before.

@@ -226,73 +226,7 @@ module donacyc_logic_tb;
     return 100.0 * (value - truth) / truth;
   endfunction
 
-  function automatic real abs_real(input real x);
-    return (x < 0.0) ? -x : x;
-  endfunction
-
-  // Pa(r), Pb(r) and the slope D = r Pb'(r) on the averaged decision sums
-  task automatic polynomials(input integer average, input real r, output real pa, output real pb, output real slope);
-    real w;
-    real scale;
-    scale = 1.0 / (1 << average);
-    w = 1.0;
-    pa = 0.0;
-    pb = 0.0;
-    slope = 0.0;
-    for (int j = 1; j <= 12; j++) begin
-      w = w * r;
-      pa = pa + (sums[0][j + 1] - sums[2][j + 1]) * scale * w;
-      pb = pb + (sums[0][j + 1] - sums[1][j + 1]) * scale * w;
-      slope = slope + j * (sums[0][j + 1] - sums[1][j + 1]) * scale * w;
-    end
-  endtask
-
-  // The iteration in real numbers, on the decisions that the passes gave:
-  // Newton steps on Pb(r) = 1 from r = 1/2, the slope held at 1/8 or more,
-  // the step at 2^-5 or less, and the r of the converged round as the result.
-  // Status: 1 commit, 0 no commit.
-  task automatic reference(input integer average, output real r, output integer status, output integer rounds);
-    real pa;
-    real pb;
-    real slope;
-    real move;
-    r = 0.5;
-    status = 0;
-    for (int round = 1; round <= donacyc_pkg::MAX_ROUNDS; round++) begin
-      rounds = round;
-      polynomials(average, r, pa, pb, slope);
-      if ((pa <= 0.0) || (pa >= 2.0) || (pb <= 0.0) || (pb >= 2.0) || (slope >= 4.0))
-        return;
-      move = r * (pb - 1.0) / ((slope < 0.125) ? 0.125 : slope);
-      if (abs_real(move) < 1.0 / 131072.0) begin
-        status = ((1.0 / r >= 1.9) && (1.0 / r <= 2.1) && (2.0 * r * pa >= 1.0 / 1.1) && (2.0 * r * pa <= 1.0 / 0.9)) ? 1 : 0;
-        return;
-      end
-      if (move > 1.0 / 32.0)
-        move = 1.0 / 32.0;
-      if (move < -1.0 / 32.0)
-        move = -1.0 / 32.0;
-      r = r - move;
-      if ((r < 1.0 / 2.5) || (r > 1.0 / 1.5))
-        return;
-    end
-  endtask
-
-  // Exact root of Pb(r) = 1 near r, by Newton steps with the exact slope
-  task automatic root(input integer average, input real r0, output real alpha, output real beta);
-    real r;
-    real pa;
-    real pb;
-    real slope;
-    r = r0;
-    for (int i = 0; i < 60; i++) begin
-      polynomials(average, r, pa, pb, slope);
-      r = r - r * (pb - 1.0) / slope;
-    end
-    polynomials(average, r, pa, pb, slope);
-    alpha = 1.0 / r;
-    beta  = 1.0 / (2.0 * r * pa);
-  endtask
+  `include "donacyc_reference.svh"
 
   // Ideal code of the loop: the loop offset refers to the input through sum(r^k)
   function automatic integer expected_code(input real level);
