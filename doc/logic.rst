@@ -436,7 +436,8 @@ Tests
 Each prints its cases as it goes and ends with ``N passed, N failed``. The whole target takes
 about 2 minutes.
 
-Both loop testbenches carry the iteration in real numbers: the same Newton steps from r = 1/2
+Both loop testbenches include the iteration in real numbers from
+``tests/logic/donacyc_reference.svh``: the same Newton steps from r = 1/2
 with the slope held at 1/8 or more, the step limited to 2^-5, the 2^-17 test, the r of the
 converged round as the result, the window at the commit and 8 rounds at most. For every commit
 they also find the exact root of Pb(r) = 1 by Newton steps with the exact slope, and check that
