@@ -18,8 +18,7 @@ xbootn AVDD AVSS VINN chbn BOOT BOOTB bootstrap_switch
 * After a reset from a held residue VCMI still moves as p2e falls, and Ch's bottom plate lags it
 * by the gate's resistance times Ch. The resistance differs between VCALP and VCALN, so the lag
 * shows as a gain between the straight and crossed samples. 16u/16u, with the 45 kohm divider in
-* the bias generator, gives 0.024% at ss_cold,
-* where 4u/4u (about 28 kohm) gave 0.26%.
+* the bias generator, gives 0.024% at ss_cold, where 4u/4u (about 28 kohm) gave 0.26%.
 xcalsp VCALP chbp CALS CALSB AVDD AVSS mdac_tg wn=16u wp=16u
 xcalsn VCALN chbn CALS CALSB AVDD AVSS mdac_tg wn=16u wp=16u
 xcalxp VCALN chbp CALX CALXB AVDD AVSS mdac_tg wn=16u wp=16u
