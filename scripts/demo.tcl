@@ -6,7 +6,7 @@ set log [file join $out spec demo tt logic.log]
 file delete -force $out
 
 # Start the run and follow the logic's event log while it runs
-puts "demo: calibrating and converting at tt (about 30 minutes of CPU)"
+puts "demo: calibrating and converting at tt (about 10 minutes of CPU)"
 set run [open "|signoff sim benches/long_runs.toml demo --corner tt --out $out 2>@1" r]
 fconfigure $run -blocking 0
 set seen 0

@@ -270,7 +270,9 @@ counted from the end of pass n to the commit.
 | ms an accepted point | 16.6 | 16.3 | 17.1 | 16.4 | 16.8 | 15.6 to 16.4 | 10 |
 | CPU time (minutes) | 19.8 | 18.4 | 20.3 | 19.5 | 16.8 | 6.0 to 6.7 (ten runs: 63) | |
 
-The fifteen whole-converter runs took 158 CPU minutes, against 575 with the 2 ns step and the
+`make` (calibration and three levels at tt) took 10.4 minutes of wall time on 2026-12-21, beside
+one other run, and printed codes 205, 614 and 922 for -0.3, +0.1 and +0.4 V. The fifteen
+whole-converter runs took 158 CPU minutes, against 575 with the 2 ns step and the
 fixed-point iteration, and against the plan's 300 for the whole sign-off. A gated cycle still
 costs about five times the plan's 30 points, most of them at the clock edges of the phase
 generator's input and the logic's bridges.
