@@ -57,7 +57,7 @@ Running the crossings
 ---------------------
 
 ``make crossings`` runs every bench at every crossing, one simulation at a time, and prints a
-summary at the end. It takes about an hour. It reads ``benches/crossings.toml``, a configuration
+summary at the end. It takes about 25 minutes. It reads ``benches/crossings.toml``, a configuration
 for ``signoff sim`` that CI never reads. The configuration includes the specification's limits,
 so every row of the specification is judged at the crossings too. The rows that the project
 adds in ``signoff/donacyc.toml`` (calibration switch, switch stress, warm-up, phase timing) are
@@ -102,10 +102,169 @@ The budgets of the Donacyc architecture (section Budgets) put VCMI at 0.30 to 0.
 allow the first hold to shift the OTA input common mode by up to 45 mV when the input common
 mode is 50 mV off.
 
-The run of 2026-12-21
----------------------
+The run on this circuit
+-----------------------
 
-The figures come from ``make crossings``, started at 02:38 UTC on 2026-12-21 and finished at
+``make crossings`` ran again from 23:43 to 00:06 UTC on 2026-12-21, on the circuit of this
+commit: the sample ending on p2e alone, the 16u/16u calibration gates and the 45 kohm VCMI
+divider. Every run went through but the stability bench at ff_hot_wcs, which still stops
+because the VCMO buffer does not regulate in warm-up there (VCMO 0.637 V against 0.660 V in the
+startup run). The pd_current run at ss_cold_bcs, which had stopped with "timestep too small" in
+the supply ramp, went through. Bold figures miss the limit or budget.
+
+.. list-table:: Block benches at the crossings, circuit of this commit
+   :header-rows: 1
+   :widths: 16 18 22 10 10 10
+
+   * - Bench
+     - Figure
+     - Limit
+     - ff_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - startup
+     - ratio
+     - at least 0.98 (row startup)
+     - 1.000
+     - 1.000
+     - 0.99998
+   * - startup
+     - VCMI in warm-up (V)
+     - 0.30 to 0.35 (budget)
+     - 0.304
+     - 0.303
+     - **0.371**
+   * - pd_current
+     - idd_ua (uA)
+     - at most 5 at the fast corner and 125 C (row pd_current)
+     - 1.51
+     - 0.00043
+     - 1.65
+   * - comparator_delay
+     - delay_ns at 1 mV (ns)
+     - at most 10 at ss_cold (budget)
+     - 0.75
+     - 1.10
+     - 0.54
+   * - bootstrap_track
+     - vgs_max_v and vds_max_v (V)
+     - at most 1.65 (project rows bootstrap_gate_stress and bootstrap_drain_stress)
+     - 1.21
+     - 1.28
+     - 1.47
+   * - ota_gain
+     - gain_swing_db at +-0.25 V per side (dB)
+     - at least 66 (budget)
+     - **51.0**
+     - 69.5
+     - **54.2**
+   * - phase_gen
+     - early_ns, gap_ns, retime_ns (ns)
+     - at least 0.03, 0.1 and 0.1 (project rows)
+     - 0.088, 0.34, 0.37
+     - 0.131, 0.54, 0.60
+     - 0.061, 0.22, 0.26
+   * - phase_gen
+     - window_ns, dac_margin_ns (ns)
+     - at least 1.5 and 0.5 (project rows)
+     - 2.35, 1.79
+     - 3.31, 2.44
+     - 2.26, 1.85
+   * - phase_gen
+     - sample_edge_ns (ns)
+     - at least 0.1 (project row phase_sample_edge)
+     - 0.618
+     - 0.989
+     - 0.447
+   * - calswitch
+     - error_uv (uV)
+     - at most 50 (project row calswitch_error)
+     - 0.62
+     - 0.56
+     - 0.40
+   * - warmup
+     - current, VCMI and VCMO errors
+     - at most 1%, 1 mV and 1 mV (project rows)
+     - 0.0001%, 0.001, 0.0004 mV
+     - 0.0005%, 0.002, 0.002 mV
+     - 0.0017%, 0.060, 0.030 mV
+   * - settling
+     - settle_ns (ns)
+     - at most 70 (row settling)
+     - 37.7
+     - 30.1
+     - 40.1
+   * - stability
+     - pm_deg, cm_pm_deg, buffer_pm_deg (deg)
+     - at least 60, 45 and 60 (rows)
+     - 91.7, 115.7, 79.4
+     - 75.1, 115.9, 86.3
+     - **stopped**
+
+.. list-table:: sampling_cm, circuit of this commit
+   :header-rows: 1
+
+   * - Corner
+     - error_mv
+     - cm_shift_mv
+     - output_cm_mv
+     - vcmi_v
+   * - tt
+     - -0.26
+     - 3.9
+     - -2.7
+     - 0.336
+   * - tt_cm_high
+     - -0.28
+     - -38.5
+     - 0.6
+     - 0.336
+   * - tt_cm_low
+     - -0.24
+     - **47.2**
+     - -5.0
+     - 0.336
+   * - ss_cold
+     - -0.16
+     - 20.6
+     - 20.3
+     - 0.303
+   * - ss_cold_cm_high
+     - -0.17
+     - -25.2
+     - 20.3
+     - 0.303
+   * - ss_cold_cm_low
+     - -0.16
+     - **66.7**
+     - 20.5
+     - 0.303
+   * - ff_low
+     - -1.12
+     - 1.8
+     - -5.0
+     - 0.304
+   * - ss_cold_bcs
+     - -0.19
+     - 30.8
+     - 29.0
+     - 0.303
+   * - ff_hot_wcs
+     - -0.89
+     - -35.1
+     - -52.8
+     - 0.369
+
+The first hold still moves the OTA input common mode by more than the plan's 45 mV when the
+input common mode is 50 mV below mid-supply. The error of the held differential stays within
+1.2 mV everywhere.
+
+The run of 2026-12-21 on the earlier circuit
+--------------------------------------------
+
+The figures below describe the circuit before the sample ended on p2e alone and before the
+calibration gates and the VCMI divider changed. They come from ``make crossings``, started at
+02:38 UTC on 2026-12-21 and finished at
 03:29 UTC. It ran on the working tree of that time, which was commit eaaeb22 with changes not
 yet committed, and the tree changed while it ran. The phase generator (``spice/phase_gen.spice``)
 changed at 02:50 UTC, the settling bench at 03:18 UTC, and the bias generator's netlist was

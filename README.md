@@ -132,17 +132,15 @@ floor plans.
 
 ### Crossings
 
-Each block's shortest bench ran once outside CI (`make crossings`) at the crossings of the
-ranges: fast and hot at 1.08 V, slow and cold with the passives at bcs, fast and hot at 1.32 V
-with the passives at wcs, and the input common mode 50 mV above and below mid-supply. The table
-and its runs are in `doc/crossings.rst`; the benches that contain the changed CMFB gates
-(sampling_cm, phase_gen, pd_current) ran again after that change. Every row of the blocks holds
-there but two: at 1.32 V, 125 C with the passives at wcs the VCMO buffer stops regulating in
-warm-up, so the stability bench stops, and at 1.08 V, -40 C with the passives at bcs the
-pd_current bench stops with "timestep too small" in the supply ramp. Against the plan's
-budgets, the OTA gain falls to 51 dB at the fast corners, the OTA input common mode moves by up
-to 67.3 mV in the first hold when the input common mode is 50 mV off (budget 45 mV), and VCMI
-reaches 0.369 V at 1.32 V (budget 0.35 V). Each of these stands in `signoff/pending`.
+Each block's shortest bench ran once outside CI (`make crossings`, 2026-12-21, on the circuit of
+this commit) at the crossings of the ranges: fast and hot at 1.08 V, slow and cold with the
+passives at bcs, fast and hot at 1.32 V with the passives at wcs, and the input common mode 50 mV
+above and below mid-supply. The table and its runs are in `doc/crossings.rst`. Every row of the
+blocks holds there but one: at 1.32 V, 125 C with the passives at wcs the VCMO buffer stops
+regulating in warm-up, so the stability bench stops. Against the plan's budgets, the OTA gain
+falls to 51 dB at the fast corners, the OTA input common mode moves by up to 66.7 mV in the first
+hold when the input common mode is 50 mV low (budget 45 mV), and VCMI reaches 0.371 V at 1.32 V
+(budget 0.35 V). Each of these stands in `signoff/pending`.
 
 ## Tools
 
