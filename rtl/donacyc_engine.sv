@@ -312,8 +312,8 @@ module donacyc_engine
 
   // Newton step on r: r <- r - r (B - 1) / D. A round whose step moves r by
   // less than 2^-17 (2^-15 in alpha) has converged. Its own r is committed,
-  // not the stepped one, so that A belongs to the committed r; alpha then
-  // lies within about 4e-5 of the root. A test at 2^-16 left 6.5e-5.
+  // not the stepped one, so that A belongs to the committed r; the logic
+  // testbenches find alpha within 3.1e-5 of the root.
   // Near alpha 2.1 with opposite comparator offsets of 100 mV, D at r = 1/2
   // is below 0.1, so the slope is held at 1/8 and the step at 2^-5.
 
