@@ -12,21 +12,35 @@ Cause
 -----
 
 Every stop came at a clock edge that the logic's input bridge sees, or in a ramp of the
-logic's outputs. d_cosim cannot take back the logic when ngspice rejects a step.
+logic's outputs. Two of them were run again by hand from copies of their run folders, with every
+node saved, ``set ngdebug``, and a debugger on the PSP103 evaluation (runs of 2026-12-21):
+mismatch sample 6 with the outputs straight from the bridge and a 2 ns largest step, and
+mismatch sample 2 with kit buffers and a 10 ns largest step. Both stopped as in their own runs,
+and both fail the same way:
 
-Sample 6 was run again by hand from a run folder of ``signoff sim signoff/donacyc.toml alpha``,
-with the circuit of that CI run, and stopped at the same point after 20,903 accepted points.
-RUN, CALSEL and CALNEG fell together, 12 ns after the falling CLK edge, driven straight from
-the dac_bridge. The last accepted point was 0.49 ns into their 1 ns ramp, with all three at
-0.618 V, and every step that would have carried them through half the supply failed. Nothing
-else moved, and clk sat at 0 V, so the node that ngspice names does not locate the fault. Why
-Newton fails inside the ideal ramp was not found.
+1. Newton diverges on a trial step that carries a switching event. In sample 6 the step is
+   0.165 ns inside the 1 ns ideal ramp of RUN, CALSEL and CALNEG, which drives the gates of the
+   retiming latch and the drivers straight from the bridge; a node inside the RUN latch reaches
+   2980 V. In sample 2 a single 1 ns step carries the whole rising clock edge.
+2. The PSP103 model, loaded through OSDI, has no voltage limiting. After about 100 iterations a
+   square root in the model takes a slightly negative argument, and the whole solution becomes
+   NaN ("node vrefp is nan" with ``set ngdebug``).
+3. ngspice retries with an eighth of the step but starts from the last Newton iterate, not from
+   the last accepted point, so every retry starts from NaN and fails, down to the smallest step.
+   The node that the message names is stale: it says nothing about where the fault is.
+
+No d_cosim event fell inside the failing steps, so the logic's inability to take back a step
+played no part in these two stops.
 
 Fix
 ---
 
 Each output of the logic now drives its node through an sg13g2_buf_1 on DVDD, as the
-logic's own output cells would. The largest time step is 5 ns.
+logic's own output cells would, so no ideal ramp drives a gate. The largest time step is 5 ns,
+which keeps a single step from carrying a whole clock edge. The retry from a NaN iterate and
+the unguarded square root are in ngspice and the kit's model, not in the project. If a run
+stops again, ``set ngdebug`` in a copy of its run folder tells this failure from others: it
+prints "node ... is nan" just before the stop.
 
 Attempts
 --------
@@ -49,11 +63,10 @@ Each line gives the run that made its figure (runs of 2026-12-21).
 * Largest step 10 ns (by hand): sample 6 ran to its commit and ss_cold to 17 us, within
   0.0019 LSB of 2 ns. Sample 2 stopped at 15.7165 us, on the corner where a rising CLK ramp
   starts, right after a 9.57 ns step.
-* Largest step 5 ns (by hand, to the commit): samples 2, 3, 6, 8 and 10 at tt and the ss_cold
-  run went through. Against 2 ns the held residues moved by at most 0.0011 LSB at tt. At
-  ss_cold pass 0 and pass 1 moved by 0.0002 and 0.0059 LSB, and pass n by 0.15 LSB, because its
-  first residue takes about 0.3% of a 47 mV difference in the output that pass 1 left behind;
-  1 ns against 2 ns moved that residue by 0.037 LSB the same way. With the calibration gates
-  widened and the VCMI divider halved (note on the sampling gain at ss_cold), the same pair at
-  ss_cold, nominal models, run by hand to the end of pass n from a run folder of ``signoff sim``
-  alpha, moved by at most 0.0007 LSB.
+* Largest step 5 ns (by hand, to the commit): samples 2, 3, 6, 8 and 10 at tt and ss_cold went
+  through. With the circuit of that time pass n at ss_cold moved by 0.15 LSB against 2 ns,
+  because its first residue took 0.3% of the output that pass 1 left behind. With the
+  calibration gates widened and the VCMI divider halved (note on the sampling gain at
+  ss_cold), 5 ns against 2 ns moved the held residues by at most 0.0007 LSB at every corner
+  (nominal models, by hand to the end of pass n from ``signoff sim`` run folders). Every
+  whole-converter run of the ``signoff sim`` runs of 2026-12-21 went through with 5 ns.
