@@ -81,9 +81,10 @@ and the matching row stands in ``signoff/pending``.
      - A fixed iteration count had no convergence or range check; alpha of 1.8 or comparator
        offsets above 110 mV diverge or overflow the words.
      - Silent wrong coefficients
-     - Iterate to a change below 2^-18 with 12 rounds at most, commit only in range, otherwise
-       keep the old set and raise CAL_ERR.
-     - Logic unit tests (out-of-range case); logic bench sweep (pending)
+     - Iterate to a change below a convergence step with a bounded number of rounds, commit only
+       in range, otherwise keep the old set and raise CAL_ERR. The Newton iteration of G3 and G4
+       stops at a step of r below 2^-17, after 8 rounds at most.
+     - Logic unit tests (out-of-range cases); logic bench sweep (pending)
    * - R10
      - A zero pass sampled at a common mode 62.5 mV below the Vcal passes needs 47 dB of
        common-mode rejection to hold alpha within 0.2%. VCMI at 0.40 V left 0.124 V for the tail
