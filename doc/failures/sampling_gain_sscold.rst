@@ -6,8 +6,8 @@ What was seen
 
 The first hold must take VIN and VCAL with the same gain, because the calibrated slope is
 1024 * g_in / g_cal codes/V. At ss_cold the sampling gain bench read g_in 0.99969 and g_cal
-1.00230, a mismatch of 0.261% against the 0.05% of the sampling_gain_mismatch row (run folder
-build/signoff/sampa_gain_ss_cold, 2026-12-21). The other three corners read 0.0029 to 0.0063%.
+1.00230, a mismatch of 0.261% against the 0.05% of the sampling_gain_mismatch row (``signoff sim``
+run of 2026-12-21). The other three corners read 0.0029 to 0.0063%.
 
 The same deck, run again from a copy of that folder with the OTA and bias nodes saved, shows what
 happens in every sample cycle that follows a hold. The figures are from the sample cycle of the
@@ -88,7 +88,7 @@ calibration gates have a quarter of their old resistance. The divider now draws 
 1.2 V against 13 uA before, computed from the string.
 
 With the fix, ``signoff sim signoff/donacyc.toml BENCH --corner CORNER`` gave these figures
-(run folders build/signoff/vcm_BENCH_CORNER, 2026-12-21):
+(runs of 2026-12-21, one bench at one corner each):
 
 ==========================  ==========  ==========  ==========  ==========  ================
 Row                         tt          ss_hot      ss_cold     ff_hot      limit
@@ -114,5 +114,5 @@ warmup_common_mode          1.3e-07     8e-07       3e-05       9.8e-08     max 
 ==========================  ==========  ==========  ==========  ==========  ================
 
 Every row of these benches is met at every corner. Before the change the settling row read 57.342 ns at ss_cold
-and 43.311 ns at tt (run folders build/signoff/sampa_settling_CORNER), and the power-down current
+and 43.311 ns at tt (``signoff sim`` runs of the same day), and the power-down current
 was 1.66 uA at ff_hot (note "VCMO buffer lost its loop gain in warm-up at ff_hot").
