@@ -193,7 +193,7 @@ and the matching row stands in ``signoff/pending``.
    * - G1
      - The calibrated slope is 1024 * g_in / g_cal codes/V, where g_in and g_cal are the gains of
        the VIN and VCAL paths to the first hold, since Cs/Cf, the OTA gain, the DAC reference and
-       the loop offset cancel in alpha and beta but the sampling gains do not. CI measured 1032.05
+       the loop offset cancel in alpha and beta but the sampling gains do not. The CI run of bc2d0cd measured 1032.05
        codes/V at tt and ss_hot, 1042.91 at ss_cold and 1025.57 at ff_hot, so a model with ideal
        sampling misses the transistors by up to 9 LSB.
      - model_agreement fails at three corners

@@ -70,3 +70,8 @@ Each line gives the run that made its figure (runs of 2026-12-21).
   ss_cold), 5 ns against 2 ns moved the held residues by at most 0.0007 LSB at every corner
   (nominal models, by hand to the end of pass n from ``signoff sim`` run folders). Every
   whole-converter run of the ``signoff sim`` runs of 2026-12-21 went through with 5 ns.
+* Sampling gain bench (block deck of the analog core, mode bits from 50 ohm sources): with a
+  longer largest step and 0.2 ns mode-bit edges, as the phase_gen bench has, its first run at tt
+  stopped at 2.383 us ("trouble with node vrefp"); with a 2 ns step and 1 ns edges it ran
+  through at every corner
+  (``signoff sim`` runs of 2026-12-21).

@@ -79,4 +79,4 @@ Calibrated slope
 With both fixes the converter bench's best-fit line over its eight levels is
 512.00 + 1023.47 codes/V at tt, ss_hot and ss_cold and 512.00 + 1024.69 codes/V at ff_hot
 (``signoff sim signoff/donacyc.toml converter`` at each corner, 2026-12-21), against 1032.05,
-1032.05, 1042.91 and 1025.57 codes/V before.
+1032.05, 1042.91 and 1025.57 codes/V before, in the CI run of bc2d0cd.

@@ -104,8 +104,8 @@ at ff_hot. The eight levels (0.07, -0.475, 0.34, -0.205, 0.475, -0.07, 0.205 and
 584, 26, 860, 302, 998, 440, 722 and 164 at tt, ss_hot and ss_cold, on a best-fit line of
 512.00 + 1023.47 codes/V, and 584, 25, 860, 302, 999, 440, 722 and 164 at ff_hot
 (1024.69 codes/V). Before the sample ended on p2e alone (`doc/failures/sampling_race.rst`) the
-slope was 1032.05 codes/V at tt and ss_hot, 1042.91 at ss_cold and 1025.57 at ff_hot. At every
-corner the first code after 10 us of power-down and the wake schedule of 17 cycles was already
+CI run of bc2d0cd gave a slope of 1032.05 codes/V at tt and ss_hot, 1042.91 at ss_cold and
+1025.57 at ff_hot. At every corner the first code after 10 us of power-down and the wake schedule of 17 cycles was already
 the code of the same level before the power-down. The sine run converted eight samples of the
 -1 dBFS tone (276, 663, 453, 477, 640, 297, 805 and 153) and fitted an amplitude of 456.01
 codes.
