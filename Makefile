@@ -122,6 +122,77 @@ build/rtl/%.vvp: $(LOGIC_RTL) tests/logic/%.sv tests/logic/donacyc_reference.svh
 	@mkdir -p build/rtl
 	iverilog -g2012 -I tests/logic -s $* -o $@ $(filter %.sv,$^)
 
+# Long model records outside CI, each corner through its own block runs, results in build/model/:
+# the calibrated DC transfer (INL and DNL of every code from a slow ramp, with noise) and the
+# spectrum of a 16384-point tone
+MODEL_CORNERS ?= tt ss_hot ss_cold ff_hot
+
+.PHONY: model-linearity model-spectrum
+
+model-linearity: netlists layout
+	tclsh scripts/model_long.tcl linearity $(MODEL_CORNERS)
+
+model-spectrum: netlists layout
+	tclsh scripts/model_long.tcl spectrum $(MODEL_CORNERS)
+
+# Real-number model with the logic, compiled wherever a run folder asks for its testbench
+MODEL_RTL := $(LOGIC_RTL) rtl/model/donacyc_analog_model.sv rtl/model/donacyc_model.sv
+
+%/donacyc_model_bench.vvp: $(MODEL_RTL) rtl/model/donacyc_model_bench.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s donacyc_model_bench -o $@ $^
+
+# Spread of the committed set over 20 noise seeds, one round and 16, on a model bench run at ss_hot
+.PHONY: model-spread
+
+model-spread: netlists layout
+	signoff sim signoff/donacyc.toml model --corner ss_hot --out build/signoff/model_spread
+	tclsh scripts/model_spread.tcl build/signoff/model_spread/spec/model/ss_hot
+
+# Datasheet plots, each from a named run: the model's long records at ss_hot (make
+# model-spectrum model-linearity MODEL_CORNERS=ss_hot), the settling bench at ss_cold and the
+# converter bench at tt, which these rules run when their folders are missing
+.PHONY: plots testbench
+
+SPECTRUM_RUN := build/signoff/model_spectrum_ss_hot/spec/model_spectrum/ss_hot
+LINEARITY_RUN := build/signoff/model_linearity_ss_hot/spec/model_linearity/ss_hot
+SETTLING_RUN := build/signoff/plot_settling/spec/settling/ss_cold
+CONVERTER_RUN := build/signoff/plot_converter/spec/converter/tt
+
+$(SETTLING_RUN)/settling.txt: | build
+	signoff sim signoff/donacyc.toml settling --corner ss_cold --out build/signoff/plot_settling
+
+$(CONVERTER_RUN)/vout.dat: | build
+	signoff sim signoff/donacyc.toml converter --corner tt --out build/signoff/plot_converter
+
+plots: $(SETTLING_RUN)/settling.txt $(CONVERTER_RUN)/vout.dat
+	tclsh scripts/datasheet_data.tcl spectrum $(SPECTRUM_RUN) $(SPECTRUM_RUN)/plot_spectrum.txt
+	tclsh scripts/datasheet_data.tcl transfer $(LINEARITY_RUN) $(LINEARITY_RUN)/plot_transfer.txt
+	tclsh scripts/datasheet_data.tcl inl $(LINEARITY_RUN) $(LINEARITY_RUN)/plot_inl.txt
+	tclsh scripts/plots.tcl spectrum $(SPECTRUM_RUN)/plot_spectrum.txt
+	tclsh scripts/plots.tcl transfer $(LINEARITY_RUN)/plot_transfer.txt $(LINEARITY_RUN)/plot_inl.txt
+	tclsh scripts/plots.tcl settling $(SETTLING_RUN)
+	tclsh scripts/plots.tcl wake $(CONVERTER_RUN)
+
+# The testbench of views/README.md in plain ngspice
+testbench: netlists rtl
+	@mkdir -p build/views
+	cd build/views && ln -sfn ../.. '$$root' && rm -f logic.log && \
+	  SPICE_USERINIT_DIR=../../views ngspice -b ../../views/donacyc_tb.sp
+
+# Logic bench around the model, after the reset test
+LOGIC_BENCH := build/rtl/donacyc_logic_bench_tb.vvp
+
+.PHONY: logic-bench
+
+$(LOGIC_BENCH): $(MODEL_RTL) tests/logic/donacyc_logic_bench_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s donacyc_logic_bench_tb -o $@ $^
+
+logic-bench: build/rtl/donacyc_reset_tb.vvp $(LOGIC_BENCH)
+	vvp -n build/rtl/donacyc_reset_tb.vvp
+	vvp -n $(LOGIC_BENCH) +model_params=tests/cases/logic_bench_params.txt
+
 # Run every test even after a failure, and fail at the end
 test-logic: $(LOGIC_TESTS:%=build/rtl/%.vvp)
 	@rm -f build/rtl/logic.log

@@ -27,8 +27,8 @@ and the matching row stands in ``signoff/pending``.
      - A fault escapes its row
      - A third pass at -Vcal gives alpha = 2 * (Dres_0 - Dres_n), which takes the offset out of
        beta. The logic bench checks beta and the codes of known DC levels.
-     - the converter bench's DC transfer, every corner in CI (0.357 to 0.396 LSB); logic bench and
-       the planted alpha-update fault (pending)
+     - the converter bench's DC transfer, every corner in CI (0.357 to 0.396 LSB); logic bench (codes
+       of eight levels in every sequence) and the planted alpha_update fault
    * - R2
      - Timing the wake from PD release to VALID reads 5.67 us even with a dead OTA, because the
        count of 17 cycles is fixed.
@@ -47,15 +47,15 @@ and the matching row stands in ``signoff/pending``.
        leaves 57.6 dB before calibration noise.
      - Stretch row lost, thin margin on SNDR
      - Cc is 1.3 pF or more, so the OTA term is about 136 uV. The model injects each sampled term
-       and the OTA term from .noise.
-     - sndr and sndr_stretch on the model (pending)
+       and the OTA term from .noise, which is 216 uV at ss_hot (flicker and shot noise included).
+     - sndr met (57.50 dB at ss_hot); sndr_stretch missed (pending)
    * - R5
      - A single calibration round at 125 C leaves alpha 0.14% and beta 0.3% rms, so a noisy model
        differs from the noiseless transistors by 2 LSB in a third of the seeds.
      - Blocks model agreement
      - CAL_AVG averages 2^n rounds by summing decisions. The agreement compares the noiseless
        model with one round against the transistors.
-     - model_agreement (pending)
+     - model_agreement, every corner in CI (1 LSB at tt in the converter bench of 2026-12-22)
    * - R6
      - With PD high at reset release every pass gives the same decisions, alpha = 0 and r = 1/0.
        CAL right after a wake samples before the bias settles. PD in a recalibration overwrites
@@ -63,20 +63,20 @@ and the matching row stands in ``signoff/pending``.
      - Blocks wake and alpha rows in those sequences
      - Calibration runs only with PD low after the warm-up, works in working registers, and
        commits after a convergence and range check. PD aborts it.
-     - Logic unit tests (``make test-logic``); logic bench (pending)
+     - Logic unit tests (``make test-logic``); logic bench (``make logic-bench``)
    * - R7
      - A PD precharge of the CMFB capacitors had no supply to charge to, and floating charge leaks
        10 mV/us at ff_hot. Thresholds were not resampled after power-down or the gated iteration.
      - Blocks wake at ff_hot
      - No precharge. Three warm-up cycles hold the OTA in reset with both CMFB switch sets closed
        and resample the thresholds, which are resampled in every sample cycle too.
-     - the converter bench at ff_hot (pending, as R2)
+     - the converter bench at ff_hot (wake 5.634 us, every corner in CI)
    * - R8
      - Eleven +1 decisions give 1023.75, which rounds to 1024 and wraps to 0; a 3 mV loop offset
        gives codes up to 1030.
      - Wrong codes at full scale
      - CODE saturates at 0 and 1023. The DC levels stay within +-0.95 of full scale.
-     - Logic unit tests at +-1.2 FS; logic bench (pending)
+     - Logic unit tests at +-1.2 FS; logic bench at +-1.0 and +-1.2 FS
    * - R9
      - A fixed iteration count had no convergence or range check; alpha of 1.8 or comparator
        offsets above 110 mV diverge or overflow the words.
@@ -84,7 +84,7 @@ and the matching row stands in ``signoff/pending``.
      - Iterate to a change below a convergence step with a bounded number of rounds, commit only
        in range, otherwise keep the old set and raise CAL_ERR. The Newton iteration of G3 and G4
        stops at a step of r below 2^-17, after 8 rounds at most.
-     - Logic unit tests (out-of-range cases); logic bench sweep (pending)
+     - Logic unit tests (out-of-range cases); logic bench sweep and refused sets
    * - R10
      - A zero pass sampled at a common mode 62.5 mV below the Vcal passes needs 47 dB of
        common-mode rejection to hold alpha within 0.2%. VCMI at 0.40 V left 0.124 V for the tail
@@ -107,7 +107,7 @@ and the matching row stands in ``signoff/pending``.
        contradicts itself.
      - Cosmetic
      - The budget keeps 66 dB at +-0.25 V per side, and the model takes gain against swing.
-     - the converter bench's DC transfer; model_agreement (pending)
+     - the converter bench's DC transfer; model_agreement, every corner in CI
    * - S1
      - With a committed set, CAL followed by PD aborts the recalibration, and the restart after
        each wake takes about 257 us at 16 rounds. A host whose bursts are shorter never sees a
@@ -116,7 +116,8 @@ and the matching row stands in ``signoff/pending``.
      - Where a committed set exists, PD cancels the calibration and the converter converts with
        the kept set after the wake. Only with no committed set does the calibration restart by
        itself.
-     - Logic unit tests (PD in a recalibration); logic bench (pending)
+     - Logic unit tests (PD in a recalibration); logic bench (PD in each pass and in the
+       iteration, with and without a committed set)
    * - S2
      - The edge that ends cycle 1 makes p2e fall and also clocks the mode change from sample to
        hold. If the mode changes first, Ch's bottom plate leaves VIN while its top plate is still
@@ -200,7 +201,7 @@ and the matching row stands in ``signoff/pending``.
      - The cause is removed (G2), and the sampling_gain bench prints g_in, g_cal and both offsets at
        every corner for the model.
      - sampling_gain and sampling_gain_mismatch, every corner; the calibrated slope within 0.07%
-       of 1024 codes/V at every corner (see G2); model_agreement (pending)
+       of 1024 codes/V at every corner (see G2); model_agreement, every corner in CI
    * - G2
      - Ch's top-plate control was (retimed SAMPLE and p1e) or p2e. At the end of each sample cycle
        p1e of the next cycle rose while the retimed SAMPLE was still high, so the top plate closed
@@ -237,8 +238,8 @@ and the matching row stands in ``signoff/pending``.
        about 58.1 to 58.3 dB, so the stretch row needs the OTA noise from .noise at about 160 uV or
        less.
      - Margin on the stretch row
-     - None yet. The model takes the OTA term from .noise.
-     - sndr and sndr_stretch on the model (pending)
+     - None. The model takes the OTA term from .noise, 216 uV at ss_hot (doc/model.rst).
+     - sndr met (57.50 dB, model bench at ss_hot, 2026-12-22); sndr_stretch missed (pending)
    * - I1
      - Near alpha 2.1 with comparator offsets of -100 and +100 mV, D at r = 1/2 is 0.089, between
        two roots, and an abort below D = 0.2 ends in CAL_ERR although the root 2.096 is in range.
@@ -278,8 +279,9 @@ and the matching row stands in ``signoff/pending``.
      - The planted logic fault "alpha update loses its factor of 2" has no counterpart in the new
        engine, whose registers are r and w_1.
      - A planted fault no longer fits
-     - The fault will be planted on w_1 when the logic bench is built.
-     - fault_alpha_update (pending)
+     - The fault is planted on w_1: its Newton step loses the factor of 2 and heads for 1/A,
+       twice the right weight, which the weight register cannot hold.
+     - [[fault]] alpha_update, caught by the logic bench (499 failed checks)
    * - I8
      - The number of rounds was not given, and a slope carried from the round before can be 10%
        off, because D moves by up to a third between rounds.

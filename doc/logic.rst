@@ -501,6 +501,25 @@ prints ``cells = N``.
    * - ``donacyc_cosim_tb``
      - 9 passed, 0 failed
 
+Logic bench
+-----------
+
+The sign-off's logic bench is ``tests/logic/donacyc_logic_bench_tb.sv`` around the real-number
+model (``doc/model.rst``), run by ``make logic-bench`` after the reset test. The model's loop
+comes from ``tests/cases/logic_bench_params.txt``, which holds values near the ss_hot block runs
+with the noise off. The bench drives every row of the interlock table (reset with and without
+PD, CAL during conversions, in a calibration, in power-down and in the warm-up, PD in each pass
+and in the iteration with and without a committed set, a refused set with and without one),
+inputs at +-1.2 and +-1.0 of full scale, CAL_AVG 0 to 7, a calibration of 16 rounds with the
+model's noise, and eight loops with Cs/Cf from 0.95 to 1.05 and comparator offsets of +-100 mV.
+It pairs every VALID with the input that its conversion sampled and checks the code against
+512 + 1024 (g_in V + offset_in) / g_cal within 1 LSB, 2.5 LSB with noise. A conversion that
+spans a change of the model's loop is not judged.
+
+``make logic-bench`` on 2026-12-22 gave 583 checks and no failure, with the largest code error
+0.702 LSB over 497 codes. The time from a CAL request to the commit was 91, 133, 217, 385 and
+721 cycles for CAL_AVG 0 to 4 (721 for 5 to 7 as well) and 743 cycles for 16 rounds with noise.
+
 Limits
 ------
 

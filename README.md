@@ -13,9 +13,12 @@ DRC and LVS and settles within the specification's 70 ns extracted at every corn
 converter, run the same way, calibrates in two or three rounds, converts its eight DC levels and
 wakes within the specification's limits at all four corners, converts the sine at tt within its
 limit, and meets the alpha row in all ten mismatch samples. CI makes every one of these runs.
-The real-number model, the logic bench and the logic's routed flow are not built yet, so
-nothing is signed off: the sign-off ends SIGNOFF OPEN, with every open item in
-`signoff/pending`.
+The real-number model, with its parameters from block runs at each corner, reaches 57.5 dB SNDR
+at ss_hot and is run beside the transistors in every converter run. The logic passes its
+self-checking bench around the model and goes through the stock OpenROAD flow with no violation
+and positive slack at the slow and fast corners. The four planted faults of the plan are caught.
+The user guide with the electrical table, pin timing and curves is the datasheet
+(`doc/datasheet.md`). What is still open stands in `signoff/pending`, which CI prints last.
 
 ```
                      +-------------------+        +--------------------------+
@@ -34,8 +37,8 @@ nothing is signed off: the sign-off ends SIGNOFF OPEN, with every open item in
 
 ## Results
 
-Each figure names the run that made it and says whether it comes from the schematic or the
-extracted layout; no figure comes from the model yet. The limits are the specification's, and
+Each figure names the run that made it and says whether it comes from the schematic, the
+extracted layout or the model. The datasheet (`doc/datasheet.md`) gathers them as a user guide. The limits are the specification's, and
 rows marked project are the project's own. The block figures are from `signoff sim
 signoff/donacyc.toml BENCH --corner CORNER` runs of 2026-12-21 on the circuit of this commit,
 one bench at one corner each, with the OTA and the capacitor pair extracted and the other cells
@@ -114,9 +117,40 @@ In the ten mismatch samples at tt the logic's alpha against the alpha measured o
 residues was 0.0053, 0.0278, 0.0102, 0.0085, 0.0069, 0.0010, 0.0292, 0.0166, 0.0011 and
 0.0199% in samples 1 to 10. Samples 1 and 8 took three rounds, the others two.
 
-The rows on the real-number model (sndr, sndr_stretch, model_agreement), the logic bench and the
-logic's OpenROAD flow (flow_routing, flow_setup, flow_hold) are not built yet; `signoff/pending`
-lists each open item with its reason.
+### Model, logic bench and flow
+
+The real-number model (`doc/model.rst`) takes its parameters from five block runs at the corner
+of the bench that runs it: the first hold of each input path, the capacitor ratio and feedback
+factors, the OTA's gain against output swing, the trip points of the sub-ADC's comparators and
+the OTA's noise from .noise (an estimate, since ngspice has no periodic noise analysis). It
+calibrates itself through the logic. The model bench runs at ss_hot with CAL_AVG 4 and a
+4096-point tone; the converter bench runs the model without noise over the same eight levels as
+the transistors, after its own block runs.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| sndr, model.sndr_db (dB) | at least 56 at ss_hot | 57.50 | `signoff sim ... model --corner ss_hot`, 2026-12-22, model | met |
+| sndr_stretch (dB) | at least 58 at ss_hot (stretch) | 57.50 | the same run | missed, pending |
+| model_agreement, converter.model_agreement_lsb (LSB) | at most 1 at every corner | 1 at tt | `signoff sim ... converter --corner tt`, 2026-12-22 | met at tt; CI runs every corner |
+| logic_bench, logic.failures | 0 | 0 of 583 checks | `make logic-bench`, 2026-12-22, Icarus | met |
+| flow_routing, flow.route_violations | 0 | 0 | `tclsh scripts/flow.tcl`, 2026-12-22 | met |
+| flow_setup, flow.setup_slack_ns (ns) | at least 0 | 63.04 (slow), 65.20 (fast) | the same run | met |
+| flow_hold, flow.hold_slack_ns (ns) | at least 0 | 0.310 (slow), 0.100 (fast) | the same run | met |
+
+The model's input-referred noise at ss_hot is 294 uV rms, 216 uV of it from the OTA, against
+the plan's budget of 250 uV, which is why the stretch row is missed. `make model-spectrum` and
+`make model-linearity` run the long records at every corner (2026-12-22): SNDR 57.84, 57.59,
+58.65 and 56.82 dB at tt, ss_hot, ss_cold and ff_hot over 16384 points, and INL within 0.32 LSB
+and DNL within 0.41 LSB over every code from a 131072-point ramp, with no missing code.
+
+The logic bench (`tests/logic/donacyc_logic_bench_tb.sv`) drives the model through every row of
+the interlock table, saturation at both ends, CAL_AVG 0 to 7 and a sweep of the loop gain and
+comparator offsets of +-100 mV, and checks every code against the model's input within 1 LSB
+(2.5 LSB with noise). The logic's routed flow is described in `doc/flow.rst`. The two new planted
+faults, a +Vref/4 threshold network with its references swapped and a weight update that loses
+its factor of 2, are caught by the sndr row (23.1 dB) and the logic bench (499 failures). These are the fault runs
+of a `signoff run --only faults` of 2026-12-22, which was stopped before its reference run of the
+whole specification.
 
 ### Drawn core
 
@@ -146,7 +180,8 @@ hold when the input common mode is 50 mV low (budget 45 mV), and VCMI reaches 0.
 ## Tools
 
 The project needs the EDA tools of its machine: ngspice 45 with d_cosim and Icarus (ivlng),
-xschem, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, and tclsh 8.6 with
+xschem, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, OpenROAD with the
+OpenROAD flow scripts under `FLOW_HOME`, gnuplot for the datasheet's plots, and tclsh 8.6 with
 tcllib, all with the IHP SG13G2 kit under `PDK_ROOT`. It also needs `signoff`, the sign-off
 command, which judges the benches against the specification's limits (`signoff help`). Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
@@ -161,7 +196,17 @@ Two commands do all the set-up and work:
 
 `make test` runs the tests alone, `make converter` runs every whole-converter bench in full
 (about an hour on eight cores), `make crossings` the block benches at the crossings, and `signoff sim
-signoff/donacyc.toml BENCH --corner tt` runs one bench at one corner while you design.
+signoff/donacyc.toml BENCH --corner tt` runs one bench at one corner while you design. The other
+targets outside CI are these.
+
+| target | what it does |
+|---|---|
+| `make logic-bench` | the logic's reset test and its bench around the model, in Icarus |
+| `make model-spectrum`, `make model-linearity` | the model's 16384-point spectrum and its INL and DNL over every code from a slow ramp, at every corner (`MODEL_CORNERS`), results in `build/model/` |
+| `make model-spread` | the spread of the committed alpha and beta over 20 noise seeds at ss_hot, with one round and with 16 |
+| `make plots` | the datasheet's plots in `doc/img/`, each from a named run |
+| `make testbench` | the user testbench of `views/README.md` in plain ngspice |
+| `tclsh scripts/flow.tcl` | the logic through the stock OpenROAD flow, with its timing and power (`doc/flow.rst`) |
 
 ## Ports
 
@@ -236,6 +281,13 @@ drives an analog block. Inputs, clocks and references come through 50 ohm with 1
 DC levels, PD and the end of each run on the time since the commit, because the logic's
 schedule after a commit is fixed. The figures that need more than a measure are computed by the
 Tcl scripts in `scripts/`, which `tests/` checks against signals with known answers.
+
+Three benches are commands rather than decks. The model bench and the converter bench list the
+leaf cells in `cell` and run plain decks through `scripts/spice_run.tcl`, which composes each
+run deck from signoff's header and netlist of the corner, so the block runs see the same
+extracted cells as the transistor run. The converter bench makes the model's block runs first
+(about three minutes), then the whole converter, then the model over the transistors' eight
+levels. The logic bench and the flow run once, with no corner.
 
 The reviews of the plan, of the first cut, of the closed corners and of the calibration
 iteration, with the test that covers each fault, are in `doc/design_review.rst`. Each design
