@@ -14,11 +14,13 @@ converter, run the same way, calibrates in two or three rounds, converts its eig
 wakes within the specification's limits at all four corners, converts the sine at tt within its
 limit, and meets the alpha row in all ten mismatch samples. CI makes every one of these runs.
 The real-number model, with its parameters from block runs at each corner, reaches 57.5 dB SNDR
-at ss_hot and is run beside the transistors in every converter run. The logic passes its
+at ss_hot and agrees with the transistors within one code in every converter run. The logic passes its
 self-checking bench around the model and goes through the stock OpenROAD flow with no violation
 and positive slack at the slow and fast corners. The four planted faults of the plan are caught.
 The user guide with the electrical table, pin timing and curves is the datasheet
-(`doc/datasheet.md`). What is still open stands in `signoff/pending`, which CI prints last.
+(`doc/datasheet.md`). Both sign-off configurations end SIGNOFF PASS in CI. What is still open
+is the project's own: the stretch SNDR row, two design faults of the drawn OTA and four misses at
+the crossings of the ranges, each in `signoff/pending`, which CI prints last.
 
 ```
                      +-------------------+        +--------------------------+
@@ -131,7 +133,7 @@ the transistors, after its own block runs.
 |---|---|---|---|---|
 | sndr, model.sndr_db (dB) | at least 56 at ss_hot | 57.50 | `signoff sim ... model --corner ss_hot`, 2026-12-22, model | met |
 | sndr_stretch (dB) | at least 58 at ss_hot (stretch) | 57.50 | the same run | missed, pending |
-| model_agreement, converter.model_agreement_lsb (LSB) | at most 1 at every corner | 1 at tt | `signoff sim ... converter --corner tt`, 2026-12-22 | met at tt; CI runs every corner |
+| model_agreement, converter.model_agreement_lsb (LSB) | at most 1 at every corner | 1, 0, 0 and 1 at tt, ss_hot, ss_cold and ff_hot | clean-clone CI run of d416c6c, model and extracted core | met |
 | logic_bench, logic.failures | 0 | 0 of 583 checks | `make logic-bench`, 2026-12-22, Icarus | met |
 | flow_routing, flow.route_violations | 0 | 0 | `tclsh scripts/flow.tcl`, 2026-12-22 | met |
 | flow_setup, flow.setup_slack_ns (ns) | at least 0 | 63.04 (slow), 65.20 (fast) | the same run | met |
@@ -148,9 +150,16 @@ the interlock table, saturation at both ends, CAL_AVG 0 to 7 and a sweep of the 
 comparator offsets of +-100 mV, and checks every code against the model's input within 1 LSB
 (2.5 LSB with noise). The logic's routed flow is described in `doc/flow.rst`. The two new planted
 faults, a +Vref/4 threshold network with its references swapped and a weight update that loses
-its factor of 2, are caught by the sndr row (23.1 dB) and the logic bench (499 failures). These are the fault runs
-of a `signoff run --only faults` of 2026-12-22, which was stopped before its reference run of the
-whole specification.
+its factor of 2, are caught by the sndr row (23.06 dB) and the logic bench (499 failures) in the clean-clone CI
+run of d416c6c, beside the start-up fault (caught by startup at ss_cold) and the missing via of the
+drawn core (caught by LVS).
+
+The clean-clone CI run of d416c6c (`env -u HOME CI=true bash .ci/run`, 2026-12-22) printed every
+figure of this section again, to the last digit where the run is the same: sndr 57.50 dB, the
+logic bench with no failure, route_violations 0, setup slack 63.04 ns and hold slack 0.0996 ns.
+Both `signoff run`s ended SIGNOFF PASS, with all 33 spec items of `signoff/donacyc.toml` met.
+At tt the model and the transistors differ by one code at +-0.475 V (25 against 26 and 999
+against 998), where both lie near a rounding edge, and agree on the other six levels.
 
 ### Drawn core
 
@@ -332,3 +341,9 @@ wall time on eight cores, so the whole sign-off took at most 274 CPU minutes (th
 beside one other run, and printed codes 205, 614 and 922 for -0.3, +0.1 and +0.4 V (the target
 is 15). A gated cycle still costs about five times the plan's 30 points, most of them at the
 clock edges of the phase generator's input and the logic's bridges.
+
+Since the converter bench became a command, each converter run first makes the model's five
+block runs, which took 158 to 170 s a corner in the clean-clone CI run of d416c6c. The
+transistor runs there took the same time points and Newton iterations as in the table above
+(71,463 accepted points and 349,249 iterations at tt) in 22.3 to 24.3 minutes of CPU. The model
+bench took 180 s, the flow 11.1 minutes on two threads, and all of `.ci/run` 48.4 minutes.

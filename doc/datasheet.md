@@ -182,7 +182,7 @@ make targets of 2026-12-22; the flow is `tclsh scripts/flow.tcl` of 2026-12-22.
 | logic leakage | typical corner | | 1.2 | | uW | flow |
 | comparator offset | sigma of 30 mismatch samples, +Vref/4 and -Vref/4 | 6.62 | | 6.78 | mV | schematic, CI (tt only) |
 | calibration time | CAL_AVG 0 to 4, noise off | 30.3 | | 240.3 | us | model, `make logic-bench` |
-| model against transistors | 8 DC levels, largest code difference, CAL_AVG 0, model without noise | | 1 | | LSB | model and extracted core, `signoff sim ... converter --corner tt` |
+| model against transistors | 8 DC levels, largest code difference, CAL_AVG 0, model without noise | 0 | 1 | 1 | LSB | model and extracted core, clean-clone CI run of d416c6c |
 
 The power-down current of DVDD counts the phase generator and the switch drivers. The logic's own
 leakage at ff_hot is not given, because the kit has no Liberty view at that corner. The minimum and
