@@ -516,7 +516,7 @@ It pairs every VALID with the input that its conversion sampled and checks the c
 512 + 1024 (g_in V + offset_in) / g_cal within 1 LSB, 2.5 LSB with noise. A conversion that
 spans a change of the model's loop is not judged.
 
-``make logic-bench`` on 2026-12-22 gave 583 checks and no failure, with the largest code error
+``make logic-bench`` on 2026-12-22 gave 584 checks and no failure, with the largest code error
 0.702 LSB over 497 codes. The time from a CAL request to the commit was 91, 133, 217, 385 and
 721 cycles for CAL_AVG 0 to 4 (721 for 5 to 7 as well) and 743 cycles for 16 rounds with noise.
 

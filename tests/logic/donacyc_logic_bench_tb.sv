@@ -534,8 +534,9 @@ module donacyc_logic_bench_tb;
     sweep_point(1.05, 100.0, -100.0);
     set_analog(nominal_ratio, nominal_high, nominal_low);
 
-    // Summary
+    // Summary; a run that judged few codes has not exercised the conversions
     check(unknown == 0, $sformatf("%0d unknown outputs after reset", unknown));
+    check(code_checks >= 400, $sformatf("only %0d codes judged, 400 or more expected", code_checks));
     $display("codes checked: %0d, largest error %.3f LSB; %0d codes not judged, their conversions spanning a change of the loop",
              code_checks, worst_error, skipped);
     $display("checks: %0d", checks);

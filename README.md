@@ -134,7 +134,7 @@ the transistors, after its own block runs.
 | sndr, model.sndr_db (dB) | at least 56 at ss_hot | 57.50 | `signoff sim ... model --corner ss_hot`, 2026-12-22, model | met |
 | sndr_stretch (dB) | at least 58 at ss_hot (stretch) | 57.50 | the same run | missed, pending |
 | model_agreement, converter.model_agreement_lsb (LSB) | at most 1 at every corner | 1, 0, 0 and 1 at tt, ss_hot, ss_cold and ff_hot | clean-clone CI run of d416c6c, model and extracted core | met |
-| logic_bench, logic.failures | 0 | 0 of 583 checks | `make logic-bench`, 2026-12-22, Icarus | met |
+| logic_bench, logic.failures | 0 | 0 of 584 checks | `make logic-bench`, 2026-12-22, Icarus | met |
 | flow_routing, flow.route_violations | 0 | 0 | `tclsh scripts/flow.tcl`, 2026-12-22 | met |
 | flow_setup, flow.setup_slack_ns (ns) | at least 0 | 63.04 (slow), 65.20 (fast) | the same run | met |
 | flow_hold, flow.hold_slack_ns (ns) | at least 0 | 0.310 (slow), 0.100 (fast) | the same run | met |

@@ -3,7 +3,7 @@
 Donacyc is a 10-bit, 250 kS/s cyclic ADC hard macro in IHP SG13G2. One 1.5-bit stage with a
 single capacitor pair resolves every bit, and its loop gain alpha and reference gain beta are
 calibrated in the foreground by forced decisions, so you get 10-bit linearity from 0.5 pF
-capacitors and a 60 dB OTA. The macro runs from 1.08 to 1.32 V over -40 to 125 C, takes 12
+capacitors and an OTA of 54 to 60 dB DC gain. The macro runs from 1.08 to 1.32 V over -40 to 125 C, takes 12
 cycles of a 3 MHz clock for a conversion, powers down between bursts and gives its first
 calibrated code within 6 us of the power-down release.
 
