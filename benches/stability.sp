@@ -9,12 +9,18 @@ Donacyc OTA loop stability in hold and flip-around
 .include ../build/netlist/bias.spice
 .include ../build/netlist/mdac_cap.spice
 .include ../build/netlist/bootstrap_switch.spice
+.include ../build/netlist/comparator.spice
 .include ../spice/mdac.spice
+.include ../spice/sub_adc.spice
 .include parts.sp
+.include loop_probe.sp
 .option reltol=1e-4 method=gear
-* A 10 Gohm shunt at every node lets the operating point of the ten copies converge at every corner;
-* it draws tens of picoamperes and is open at the loop frequencies.
-.option rshunt=1e10
+* A 10 Gohm shunt at every node lets the operating point of the copies converge at every corner;
+* it draws tens of picoamperes and is open at the loop frequencies. With the default limit of
+* 100 Newton iterations, the direct solve, gmin stepping and source stepping failed at tt and the
+* transient operating point had not ended after 20 minutes; with 1000, gmin stepping finished
+* within 2 minutes.
+.option rshunt=1e10 itl1=1000
 
 * The switched-capacitor CMFB is analysed in the state that holds within a phase: CMB high in
 * flip-around (refresh capacitors in parallel with the main ones), CMA high in hold (main
@@ -23,17 +29,14 @@ Donacyc OTA loop stability in hold and flip-around
 * mode of the first-stage outputs, and the OTA inputs at VCMI as the reset left them. The
 * inductors are open above a few hertz, so the loops are measured with their capacitors alone.
 
-* OTA and bias with loop probes at the outputs: a series source (Tian's voltage injection),
-* shunt sources into the output pins, shunt sources into the first-stage cascode nodes, and a
+* OTA and bias with loop probes at the outputs: Tian's probe (benches/loop_probe.sp) between the
+* OTA outputs OA and the loads on OB, shunt sources into the first-stage cascode nodes, and a
 * floating source across the drains of the VCMO buffer's input pair.
-.subckt probed inp inm ob_p ob_n vcmi ma mab mb mbb pd pdb avdd vdd vss
+.subckt probed inp inm ob_p ob_n vcmi vcmo ma mab mb mbb pd pdb avdd vdd vss
 + vt=0 ip=0 in=0 jp=0 jn=0 bp=0
 XB avdd vss pd pdb vbp vbn vcmi vcmo bias
 XO avdd vss inp inm oa_p oa_n vbp vbn vcmo pd pdb ma mab mb mbb ota
-VTP oa_p ob_p dc 0 ac {vt}
-VTN oa_n ob_n dc 0 ac {-vt}
-ITP vss oa_p dc 0 ac {ip}
-ITN vss oa_n dc 0 ac {in}
+XT oa_p oa_n ob_p ob_n vss loop_probe vt={vt} ip={ip} in={in}
 IJP vss xo.ncp dc 0 ac {jp}
 IJN vss xo.ncn dc 0 ac {jn}
 IBUF xb.ob xb.oa dc 0 ac {bp}
@@ -45,22 +48,53 @@ E1 e1 vss vol='(v(xo.o1p)+v(xo.o1n))/2'
 L1 e1 xo.vctl1 1e9
 .ends
 
-* Flip-around and hold, CMFB in the state of the phase
-.subckt flip_loop avdd dvdd pd pdb lo hi vmid vt=0 ip=0 in=0 jp=0 jn=0 bp=0
-XP inp inm ob_p ob_n vcmi lo hi hi lo pd pdb avdd dvdd 0 probed vt={vt} ip={ip} in={in} jp={jp} jn={jn}
-+ bp={bp}
-XL ob_p ob_n inp inm vcmi vmid dvdd 0 flip_load
+* Each copy of a loop makes its own mid-supply, references and static controls through 50 ohm
+* and kit-cell drivers from the ideal sources, so that the injection into one copy cannot reach
+* another through a shared source resistance or driver.
+.subckt local avdd dvdd smid srefp srefn spd shi vmid vrefp vrefn pd pdb hi lo
+RMID smid vmid 50
+RREFP srefp vrefp 50
+RREFN srefn vrefn 50
+RPD spd pdin 50
+RHI shi hiin 50
+XDPD pdin pd pdb dvdd 0 drv
+XDHI hiin hi lo dvdd 0 drv
 .ends
 
-.subckt hold_loop avdd dvdd pd pdb lo hi vt=0 ip=0 in=0 jp=0 jn=0 bp=0
-XP inp inm ob_p ob_n vcmi hi lo lo hi pd pdb avdd dvdd 0 probed vt={vt} ip={ip} in={in} jp={jp} jn={jn}
-+ bp={bp}
-XL ob_p ob_n inp inm vcmi dvdd 0 hold_load
+* The loads are the core's own MDAC and sub-ADC with their switches held in the state of the
+* phase, as the core's kit-cell drivers set them in a decision cycle. Each half's summing node
+* goes to the OTA input that closes negative feedback around it, as in the core. VIN and VCAL
+* sit at mid-supply; their switches are open.
+
+* Flip-around (p2) with D = 0: Cf bottom plates on the outputs and the Cs and Cf top plates on
+* the summing nodes (XTIN), the Cs bottom plates shorted together (SZ), Ch between the outputs
+* and VCMI (CHO, CHTCM). The comparators have latched (LAT high) and their track switches are
+* open. CMB is high.
+.subckt flip_loop avdd dvdd smid srefp srefn spd shi vt=0 ip=0 in=0 jp=0 jn=0 bp=0
+XL avdd dvdd smid srefp srefn spd shi vmid vrefp vrefn pd pdb hi lo local
+XP inp inm ob_p ob_n vcmi vcmo lo hi hi lo pd pdb avdd dvdd 0 probed vt={vt} ip={ip} in={in}
++ jp={jp} jn={jn} bp={bp}
+XM avdd 0 vmid vmid vmid vmid vrefp vrefn vcmi vcmo inm inp ob_p ob_n
++ lo hi lo hi lo hi hi lo hi lo lo hi lo hi lo hi lo hi hi lo lo hi mdac
+XS avdd 0 dvdd 0 ob_p ob_n vrefp vrefn lo hi hi lo lo h l dp dn sub_adc
+.ends
+
+* Hold (p1): Ch alone in feedback, its bottom plate on the output (CHO) and its top plate on the
+* summing node (CHTIN); the Cs bottom plates sample the outputs (CSO) and the Cs and Cf top plates
+* sit on VCMI (XTCM). Both comparators track the outputs (TRK high, LAT low). CMA is high.
+.subckt hold_loop avdd dvdd smid srefp srefn spd shi vt=0 ip=0 in=0 jp=0 jn=0 bp=0
+XL avdd dvdd smid srefp srefn spd shi vmid vrefp vrefn pd pdb hi lo local
+XP inp inm ob_p ob_n vcmi vcmo hi lo lo hi pd pdb avdd dvdd 0 probed vt={vt} ip={ip} in={in}
++ jp={jp} jn={jn} bp={bp}
+XM avdd 0 vmid vmid vmid vmid vrefp vrefn vcmi vcmo inm inp ob_p ob_n
++ lo hi lo hi lo hi hi lo lo hi hi lo hi lo lo hi lo hi lo hi lo hi mdac
+XS avdd 0 dvdd 0 ob_p ob_n vrefp vrefn hi lo lo lo lo h l dp dn sub_adc
 .ends
 
 * Transconductance of the CMFB devices: outputs and cascode nodes shorted for AC through 1 F,
 * a current into one control node, the currents in the shorts measured
-.subckt gm_probe avdd dvdd pd pdb lo hi k2=0 k1=0
+.subckt gm_probe avdd dvdd smid srefp srefn spd shi k2=0 k1=0
+XL avdd dvdd smid srefp srefn spd shi vmid vrefp vrefn pd pdb hi lo local
 XB avdd 0 pd pdb vbp vbn vcmi vcmo bias
 XO avdd 0 vcmi vcmi outp outn vbp vbn vcmo pd pdb lo hi hi lo ota
 VSP outp sp 0
@@ -80,22 +114,22 @@ L1 e1 xo.vctl1 1e9
 .ends
 
 * Warm-up: OTA outputs on VCMO through the MDAC's reset switches, both CMFB switch sets closed,
-* Ch, Cs and Cf bottom plates on the outputs. This is the heaviest load on VCMO.
-.subckt warm_loop avdd dvdd pd pdb lo hi vmid vrefp vrefn bp=0
+* Ch, Cs and Cf bottom plates on the outputs, the comparators reset (TRK and LAT low). This is the
+* heaviest load on VCMO.
+.subckt warm_loop avdd dvdd smid srefp srefn spd shi bp=0
+XL avdd dvdd smid srefp srefn spd shi vmid vrefp vrefn pd pdb hi lo local
 XB avdd 0 pd pdb vbp vbn vcmi vcmo bias
 XO avdd 0 sumn sump outp outn vbp vbn vcmo pd pdb hi lo hi lo ota
 XM avdd 0 vmid vmid vmid vmid vrefp vrefn vcmi vcmo sump sumn outp outn
 + lo hi lo hi lo hi hi lo hi lo hi lo hi lo lo hi lo hi lo hi hi lo mdac
-XC1P outp 0 cmpin
-XC2P outp 0 cmpin
-XC1N outn 0 cmpin
-XC2N outn 0 cmpin
+XS avdd 0 dvdd 0 outp outn vrefp vrefn lo hi lo lo lo h l dp dn sub_adc
 IBUF xb.ob xb.oa dc 0 ac {bp}
 .ends
 
 * Transconductance of the VCMO buffer's input pair: its drains and tail shorted for AC through
 * 1 F, a current into VCMO, the drain currents measured
-.subckt buffer_gm avdd pd pdb
+.subckt buffer_gm avdd dvdd smid srefp srefn spd shi
+XL avdd dvdd smid srefp srefn spd shi vmid vrefp vrefn pd pdb hi lo local
 XB avdd 0 pd pdb vbp vbn vcmi vcmo bias
 VSA xb.oa sa 0
 CSA sa 0 1
@@ -106,39 +140,32 @@ CST st 0 1
 IK 0 vcmo dc 0 ac 1
 .ends
 
-* Supplies, mid-supply reference and static controls through 50 ohm
+* Supplies, mid-supply, references and static controls; each copy adds its own 50 ohm
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {vdd}
 VMID smid 0 {vdd/2}
-RMID smid vmid 50
 VREFP srefp 0 {vdd/2+0.25}
-RREFP srefp vrefp 50
 VREFN srefn 0 {vdd/2-0.25}
-RREFN srefn vrefn 50
 VPD spd 0 0
-RPD spd pdin 50
 VHI shi 0 {vdd}
-RHI shi hiin 50
-XDPD pdin pd pdb dvdd 0 drv
-XDHI hiin hi lo dvdd 0 drv
 
 * Differential loop, Tian's method: voltage and current injection in separate copies
-XFV avdd dvdd pd pdb lo hi vmid flip_loop vt=0.5
-XFI avdd dvdd pd pdb lo hi vmid flip_loop ip=0.5 in=-0.5
-XHV avdd dvdd pd pdb lo hi hold_loop vt=0.5
-XHI avdd dvdd pd pdb lo hi hold_loop ip=0.5 in=-0.5
+XFV avdd dvdd smid srefp srefn spd shi flip_loop vt=0.5
+XFI avdd dvdd smid srefp srefn spd shi flip_loop ip=0.5 in=-0.5
+XHV avdd dvdd smid srefp srefn spd shi hold_loop vt=0.5
+XHI avdd dvdd smid srefp srefn spd shi hold_loop ip=0.5 in=-0.5
 * Common-mode loops: current into both outputs, or into both cascode nodes
-XF2 avdd dvdd pd pdb lo hi vmid flip_loop ip=0.5 in=0.5
-XF1 avdd dvdd pd pdb lo hi vmid flip_loop jp=0.5 jn=0.5
-XH2 avdd dvdd pd pdb lo hi hold_loop ip=0.5 in=0.5
-XH1 avdd dvdd pd pdb lo hi hold_loop jp=0.5 jn=0.5
-XG2 avdd dvdd pd pdb lo hi gm_probe k2=1
-XG1 avdd dvdd pd pdb lo hi gm_probe k1=1
+XF2 avdd dvdd smid srefp srefn spd shi flip_loop ip=0.5 in=0.5
+XF1 avdd dvdd smid srefp srefn spd shi flip_loop jp=0.5 jn=0.5
+XH2 avdd dvdd smid srefp srefn spd shi hold_loop ip=0.5 in=0.5
+XH1 avdd dvdd smid srefp srefn spd shi hold_loop jp=0.5 jn=0.5
+XG2 avdd dvdd smid srefp srefn spd shi gm_probe k2=1
+XG1 avdd dvdd smid srefp srefn spd shi gm_probe k1=1
 * VCMO buffer loop in flip-around, hold and warm-up
-XBF avdd dvdd pd pdb lo hi vmid flip_loop bp=1
-XBH avdd dvdd pd pdb lo hi hold_loop bp=1
-XBW avdd dvdd pd pdb lo hi vmid vrefp vrefn warm_loop bp=1
-XGB avdd pd pdb buffer_gm
+XBF avdd dvdd smid srefp srefn spd shi flip_loop bp=1
+XBH avdd dvdd smid srefp srefn spd shi hold_loop bp=1
+XBW avdd dvdd smid srefp srefn spd shi warm_loop bp=1
+XGB avdd dvdd smid srefp srefn spd shi buffer_gm
 
 .control
 ac dec 20 1k 10g
@@ -152,15 +179,13 @@ let g1k = g1[0]
 echo "gm_cmfb_s = $&g2k"
 echo "gm_load_s = $&g1k"
 
-* Differential loops: Tian's voltage and current injections combined
+* Differential loops: Tian's voltage and current injections combined (benches/loop_probe.sp)
 let tvf = -(v(xfv.xp.oa_p) - v(xfv.xp.oa_n)) / (v(xfv.ob_p) - v(xfv.ob_n))
-let ibf = i(v.xfi.xp.vtp) - i(v.xfi.xp.vtn)
-let tif = -(1 - ibf) / ibf
-let tf = (tvf * tif - 1) / (tvf + tif + 2)
+let ibf = i(v.xfi.xp.xt.vtp) - i(v.xfi.xp.xt.vtn)
+let tf = loop_return(tvf, ibf)
 let tvh = -(v(xhv.xp.oa_p) - v(xhv.xp.oa_n)) / (v(xhv.ob_p) - v(xhv.ob_n))
-let ibh = i(v.xhi.xp.vtp) - i(v.xhi.xp.vtn)
-let tih = -(1 - ibh) / ibh
-let th = (tvh * tih - 1) / (tvh + tih + 2)
+let ibh = i(v.xhi.xp.xt.vtp) - i(v.xhi.xp.xt.vtn)
+let th = loop_return(tvh, ibh)
 
 * Common-mode loops. Each CMFB acts through one device pair (M2B from VCTL2, M3 from VCTL1) whose
 * drains are the nodes where the current is injected, so a current i into those nodes and the
@@ -176,13 +201,14 @@ let tf1 = rf1 / (1 - rf1)
 let rh1 = g1k * v(xh1.xp.xo.vctl1)
 let th1 = rh1 / (1 - rh1)
 
-* Crossings and phase margins; a loop that never crosses leaves its measure failed
+* Crossings and phase margins (loop_margin in benches/loop_probe.sp); a loop that never crosses
+* leaves its measure failed
 foreach loop tf th tf2 th2 tf1 th1
   let mag_$loop = mag($loop)
   let ph_$loop = 180 / pi * cph($loop)
   meas ac fc_$loop when mag_$loop=1 fall=1
   meas ac pc_$loop find ph_$loop at=fc_$loop
-  let pm_$loop = 180 + pc_$loop
+  let pm_$loop = loop_margin(pc_$loop)
   meas ac a0_$loop find mag_$loop at=1k
 end
 let pm_deg = pm_tf + (pm_th - pm_tf) * (pm_th lt pm_tf)
@@ -196,9 +222,9 @@ let cm_pm_deg = cm_two + (cm_one - cm_two) * (cm_one lt cm_two)
 let gb = real((i(v.xgb.vsb) - i(v.xgb.vsa)) / (2 * (v(xgb.vcmo) - v(xgb.xb.vrefo))))
 let gbk = gb[0]
 echo "gm_buffer_s = $&gbk"
-let rbf = gbk * (v(xbf.xp.vcmo) - v(xbf.xp.xb.vrefo))
+let rbf = gbk * (v(xbf.vcmo) - v(xbf.xp.xb.vrefo))
 let tbf = rbf / (1 - rbf)
-let rbh = gbk * (v(xbh.xp.vcmo) - v(xbh.xp.xb.vrefo))
+let rbh = gbk * (v(xbh.vcmo) - v(xbh.xp.xb.vrefo))
 let tbh = rbh / (1 - rbh)
 let rbw = gbk * (v(xbw.vcmo) - v(xbw.xb.vrefo))
 let tbw = rbw / (1 - rbw)
@@ -207,19 +233,22 @@ foreach loop tbf tbh tbw
   let ph_$loop = 180 / pi * cph($loop)
   meas ac fc_$loop when mag_$loop=1 fall=1
   meas ac pc_$loop find ph_$loop at=fc_$loop
-  let pm_$loop = 180 + pc_$loop
+  let pm_$loop = loop_margin(pc_$loop)
 end
 let buffer_low = pm_tbf + (pm_tbh - pm_tbf) * (pm_tbh lt pm_tbf)
 let buffer_pm_deg = buffer_low + (pm_tbw - buffer_low) * (pm_tbw lt buffer_low)
 let buffer_mhz = fc_tbw / 1e6
+let fc_mhz = fc_tf / 1e6
+let hold_mhz = fc_th / 1e6
+
 echo "buffer_flip_pm_deg = $&pm_tbf"
 echo "buffer_hold_pm_deg = $&pm_tbh"
 echo "buffer_warm_pm_deg = $&pm_tbw"
 echo "buffer_warm_crossing_mhz = $&buffer_mhz"
 echo "flip_pm_deg = $&pm_tf"
 echo "hold_pm_deg = $&pm_th"
-let fc_mhz = fc_tf / 1e6
 echo "flip_crossing_mhz = $&fc_mhz"
+echo "hold_crossing_mhz = $&hold_mhz"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "buffer_pm_deg = $&buffer_pm_deg"

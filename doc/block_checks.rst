@@ -1,12 +1,13 @@
 Block checks
 ============
 
-The MDAC, the bias generator and the bootstrapped switch each have short benches that check
-them alone, with their real neighbours as load. Each bench runs at the four corners in a few
-seconds to a few minutes with ``signoff sim signoff/donacyc.toml BENCH --corner CORNER``, and
-most of them carry a row of the project in ``signoff/donacyc.toml``. The figures below are from
-the schematic, run on 2026-12-21. The OTA gain bench has no row and runs from
-``benches/long_runs.toml``.
+The MDAC, the bias generator and the bootstrapped switch each have short benches that check them
+alone, with their real neighbours as load. Each bench runs at the four corners in a few seconds to
+a few minutes with ``signoff sim signoff/donacyc.toml BENCH --corner CORNER``, and most of them
+carry a row of the project in ``signoff/donacyc.toml``. The figures below are from runs of
+2026-12-21 on the schematic of the circuit before the OTA's zero resistor and the Ch output gate
+changed, except the tables marked 2026-12-22, which are on the circuit of this commit with the OTA
+extracted. The OTA gain bench has no row and runs from ``benches/long_runs.toml``.
 
 Calibration input switch
 ------------------------
@@ -51,7 +52,7 @@ sampling_gain_mismatch holds g_in / g_cal within 0.05%. The phase_gen bench hold
 fall of Ch's top-plate control at least 0.1 ns before the input switch opens
 (phase_sample_edge).
 
-.. list-table:: sampling_gain, signoff sim runs of 2026-12-21
+.. list-table:: sampling_gain, signoff sim runs of 2026-12-22, OTA extracted
    :header-rows: 1
 
    * - Figure
@@ -62,10 +63,10 @@ fall of Ch's top-plate control at least 0.1 ns before the input switch opens
      - ff_hot
    * - gain_mismatch_pct (%)
      - at most 0.05
-     - 0.0021
-     - 0.0019
-     - 0.0243
-     - 0.0074
+     - 0.0018
+     - 0.0017
+     - 0.0201
+     - 0.0068
 
 With 4u/4u calibration gates and the 89 kohm VCMI divider the ss_cold figure was 0.261%
 (``doc/failures/sampling_gain_sscold.rst``).
@@ -81,7 +82,7 @@ mid-rail. The post script ``scripts/settling.tcl`` finds the time after p2 start
 output stays within 0.05% of its final value, and settle_ns is the slower of the two. The Cs
 sample gates and the D = 0 short are 16u/16u, under 4.8 kohm over the residue range at ss_cold.
 
-.. list-table:: settling, 2026-12-21
+.. list-table:: settling, 2026-12-22, OTA extracted
    :header-rows: 1
 
    * - Figure
@@ -92,24 +93,91 @@ sample gates and the D = 0 short are 16u/16u, under 4.8 kohm over the residue ra
      - ff_hot
    * - settle_ns (ns)
      - at most 70
-     - 35.8
-     - 43.4
-     - 48.1
-     - 27.4
+     - 50.6
+     - 64.8
+     - 66.9
+     - 39.8
    * - D = +1 step (ns)
-     -
-     - 35.8
-     - 43.4
-     - 44.8
-     - 27.4
+     - 
+     - 50.6
+     - 64.8
+     - 66.9
+     - 39.8
    * - D = 0 step (ns)
-     -
-     - 23.7
-     - 42.3
-     - 48.1
-     - 23.5
+     - 
+     - 41.4
+     - 52.5
+     - 48.0
+     - 34.4
 
-With the 2u/4u gates of the first cut, the D = 0 step took 128.1 ns at ss_cold.
+With the 2u/4u gates of the first cut, the D = 0 step took 128.1 ns at ss_cold. The D = +1 step
+is the slower one since the OTA's zero resistors went to 2.4 kohm: the zero adds hold margin and a
+slow closed-loop pole near it (note "OTA hold loop margin read with a flipped current ratio and
+stand-in loads").
+
+OTA loops
+---------
+
+``benches/stability.sp`` finds the OTA's differential return ratio in hold and in flip-around
+without opening the loop, by Tian's double injection at the OTA outputs: a series voltage in one
+copy of the loop and a current into the driver side in another. ``benches/loop_probe.sp`` holds the
+probe, the combination of the two copies and the phase margin, and ``tests/test_loop_probe.tcl``
+runs them on loops of known return ratio. The loads are the core's own MDAC and sub-ADC with their
+switches held as in each phase of a decision cycle. In hold, Ch alone is in feedback and both
+comparators track. In flip-around with D = 0, Cs and Cf are on the summing nodes and the
+comparators have latched. Each copy makes its own 50 ohm sources and kit-cell drivers. pm_deg is
+the lower of the two phases. The common-mode loops of both CMFB stages use each stage's pair
+transconductance from a copy with its outputs shorted, and cm_pm_deg is the lowest of the four.
+
+.. list-table:: stability, 2026-12-22, OTA extracted
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - hold (deg)
+     - 
+     - 81.7
+     - 82.2
+     - 66.1
+     - 83.2
+   * - hold crossing (MHz)
+     - 
+     - 47.4
+     - 35.5
+     - 32.3
+     - 60.9
+   * - flip-around (deg)
+     - 
+     - 87.6
+     - 87.6
+     - 87.5
+     - 89.0
+   * - flip-around crossing (MHz)
+     - 
+     - 27.4
+     - 20.6
+     - 19.8
+     - 34.8
+   * - pm_deg (deg)
+     - at least 60
+     - 81.7
+     - 82.2
+     - 66.1
+     - 83.2
+   * - cm_pm_deg (deg)
+     - at least 45
+     - 113.9
+     - 117.2
+     - 115.8
+     - 111.0
+
+The plan budgets 65 degrees in hold at the worst corner. The zero resistors RZ (2.4 kohm) set the
+hold margin, and the Ch output gate (8u NMOS, 20u PMOS) costs some of it at ss_cold (note "OTA hold
+loop margin read with a flipped current ratio and stand-in loads").
 
 VCMO buffer loop
 ----------------
@@ -123,7 +191,7 @@ switches and both CMFB switch sets closed, the heaviest load. buffer_pm_deg is t
 three. On the first cut's bias generator at tt, the method gave 68.1 degrees at 3.03 MHz, and a
 scratch copy with the loop broken at the gate of MOI gave 67.3 degrees at 3.05 MHz.
 
-.. list-table:: stability, 2026-12-21
+.. list-table:: stability, 2026-12-22, OTA extracted
    :header-rows: 1
 
    * - Figure
@@ -134,46 +202,34 @@ scratch copy with the loop broken at the gate of MOI gave 67.3 degrees at 3.05 M
      - ff_hot
    * - buffer_pm_deg (deg)
      - at least 60
-     - 76.2
-     - 84.2
-     - 86.7
-     - 81.2
-   * - flip-around (deg)
-     -
-     - 87.1
-     - 92.6
-     - 92.4
-     - 81.2
-   * - hold (deg)
-     -
-     - 87.3
-     - 92.4
-     - 92.4
-     - 81.7
-   * - warm-up (deg)
-     -
-     - 76.2
-     - 84.2
-     - 86.7
-     - 82.3
-   * - warm-up crossover (MHz)
-     -
-     - 2.16
-     - 1.75
-     - 1.72
-     - 1.75
-   * - pm_deg, OTA (deg)
-     - at least 60
-     - 90.6
-     - 90.2
+     - 75.3
      - 83.3
+     - 86.0
+     - 81.5
+   * - flip-around (deg)
+     - 
+     - 87.2
+     - 92.5
+     - 92.2
+     - 81.5
+   * - hold (deg)
+     - 
+     - 87.4
      - 92.3
-   * - cm_pm_deg, OTA (deg)
-     - at least 45
-     - 114.9
-     - 117.3
-     - 118.3
-     - 114.2
+     - 92.4
+     - 82.2
+   * - warm-up (deg)
+     - 
+     - 75.3
+     - 83.3
+     - 86.0
+     - 81.7
+   * - warm-up crossover (MHz)
+     - 
+     - 2.30
+     - 1.89
+     - 1.85
+     - 1.88
 
 The first cut's buffer ran out of range in warm-up at ff_hot and its loop never crossed unity.
 ``doc/failures/vcmo_buffer_warmup.rst`` gives the changes.

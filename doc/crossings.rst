@@ -105,12 +105,17 @@ mode is 50 mV off.
 The run on this circuit
 -----------------------
 
-``make crossings`` ran again from 23:43 to 00:06 UTC on 2026-12-21, on the circuit of this
-commit: the sample ending on p2e alone, the 16u/16u calibration gates and the 45 kohm VCMI
-divider. Every run went through but the stability bench at ff_hot_wcs, which still stops
-because the VCMO buffer does not regulate in warm-up there (VCMO 0.637 V against 0.660 V in the
-startup run). The pd_current run at ss_cold_bcs, which had stopped with "timestep too small" in
-the supply ramp, went through. Bold figures miss the limit or budget.
+``make crossings`` ran on 2026-12-22 from 23:39 UTC, on the circuit of this commit: the OTA's zero
+resistors at 2.4 kohm and the Ch output gate at 8u/20u. It was stopped in its settling runs at
+00:12 UTC on 2026-12-23, and the settling and stability benches then ran at the three crossings
+side by side with the command that the target uses. Every run went through but the stability
+bench at ff_hot_wcs, which still stops because the VCMO buffer does not regulate in warm-up
+there (VCMO 0.637 V against 0.660 V in the startup run). Bold figures miss the limit or budget.
+
+The hold loop misses the stability row at ss_cold_bcs: 59.2 degrees on the schematic OTA, with
+its crossing at 41.3 MHz (32.3 MHz at ss_cold, extracted). There the passives at bcs make the
+zero resistors and the capacitors smaller than at ss_cold. A scratch copy of that run with the
+circuit before (1.1 kohm zero resistors, Ch output gate 8u/16u) gave 44.1 degrees.
 
 .. list-table:: Block benches at the crossings, circuit of this commit
    :header-rows: 1
@@ -138,7 +143,7 @@ the supply ramp, went through. Bold figures miss the limit or budget.
      - idd_ua (uA)
      - at most 5 at the fast corner and 125 C (row pd_current)
      - 1.51
-     - 0.00043
+     - 0.00044
      - 1.65
    * - comparator_delay
      - delay_ns at 1 mV (ns)
@@ -168,38 +173,38 @@ the supply ramp, went through. Bold figures miss the limit or budget.
      - window_ns, dac_margin_ns (ns)
      - at least 1.5 and 0.5 (project rows)
      - 2.35, 1.79
-     - 3.31, 2.44
+     - 3.32, 2.43
      - 2.26, 1.85
    * - phase_gen
      - sample_edge_ns (ns)
      - at least 0.1 (project row phase_sample_edge)
-     - 0.618
-     - 0.989
-     - 0.447
+     - 0.647
+     - 1.038
+     - 0.468
    * - calswitch
      - error_uv (uV)
      - at most 50 (project row calswitch_error)
-     - 0.62
-     - 0.56
-     - 0.40
+     - 0.66
+     - 0.53
+     - 0.44
    * - warmup
      - current, VCMI and VCMO errors
      - at most 1%, 1 mV and 1 mV (project rows)
-     - 0.0001%, 0.001, 0.0004 mV
+     - 0.0001%, 0.001, 0.0005 mV
      - 0.0005%, 0.002, 0.002 mV
-     - 0.0017%, 0.060, 0.030 mV
+     - 0.0018%, 0.061, 0.032 mV
    * - settling
      - settle_ns (ns)
      - at most 70 (row settling)
-     - 37.7
-     - 30.1
-     - 40.1
+     - 53.6
+     - 44.8
+     - 58.2
    * - stability
      - pm_deg, cm_pm_deg, buffer_pm_deg (deg)
      - at least 60, 45 and 60 (rows)
-     - 91.7, 115.7, 79.4
-     - 75.1, 115.9, 86.3
-     - **stopped**
+     - 87.6, 120.3, 79.8
+     - **59.2**, 122.5, 86.6
+     - **stopped** (92.9 and 119.0 printed, the buffer's warm-up loop never crosses)
 
 .. list-table:: sampling_cm, circuit of this commit
    :header-rows: 1
@@ -210,49 +215,49 @@ the supply ramp, went through. Bold figures miss the limit or budget.
      - output_cm_mv
      - vcmi_v
    * - tt
-     - -0.26
-     - 3.9
-     - -2.7
+     - -0.25
+     - 3.4
+     - -3.2
      - 0.336
    * - tt_cm_high
      - -0.28
-     - -38.5
-     - 0.6
+     - -39.2
+     - -0.3
      - 0.336
    * - tt_cm_low
      - -0.24
      - **47.2**
-     - -5.0
+     - -4.9
      - 0.336
    * - ss_cold
      - -0.16
-     - 20.6
-     - 20.3
+     - 20.2
+     - 19.9
      - 0.303
    * - ss_cold_cm_high
      - -0.17
-     - -25.2
-     - 20.3
+     - -25.5
+     - 20.0
      - 0.303
    * - ss_cold_cm_low
      - -0.16
-     - **66.7**
-     - 20.5
+     - **66.1**
+     - 20.0
      - 0.303
    * - ff_low
      - -1.12
-     - 1.8
-     - -5.0
+     - 1.4
+     - -5.5
      - 0.304
    * - ss_cold_bcs
      - -0.19
-     - 30.8
-     - 29.0
+     - 30.3
+     - 28.4
      - 0.303
    * - ff_hot_wcs
      - -0.89
-     - -35.1
-     - -52.8
+     - -35.4
+     - -53.2
      - 0.369
 
 The first hold still moves the OTA input common mode by more than the plan's 45 mV when the

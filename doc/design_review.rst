@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the
-plan, and who reported faults only with a failing case. A second reading of the plan and the
-specification added two cases (S1 and S2). The first whole-converter cut was reviewed in turn
-(F1 to F8), and its mismatch runs added F9. The design with the corners closed and the core
-drawn was reviewed again (G1 to G5), and the Newton iteration that replaced the fixed-point map
-was given, before it was built, to a reviewer who saw only the specification, the plan and the
-proposed iteration (I1 to I8). The table keeps each fault, how severe it was, what the design
-does about it and which test or run covers it. A run that is not built yet is marked pending,
-and the matching row stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan,
+and who reported faults only with a failing case. A second reading of the plan and the
+specification added two cases (S1 and S2). The first whole-converter cut was reviewed in turn (F1
+to F8), and its mismatch runs added F9. The design with the corners closed and the core drawn was
+reviewed again (G1 to G5; G6 came later from the stability bench), and the Newton iteration that
+replaced the fixed-point map was given, before it was built, to a reviewer who saw only the
+specification, the plan and the proposed iteration (I1 to I8). The table keeps each fault, how
+severe it was, what the design does about it and which test or run covers it. A run that is not
+built yet is marked pending, and the matching row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,14 +41,14 @@ and the matching row stands in ``signoff/pending``.
        by 2 to 3 degrees.
      - Likely row failure at one corner
      - The OTA is sized for 65 degrees in hold at the worst corner.
-     - stability, met at every corner (83.6 degrees at ss_cold)
+     - stability, met at every corner (66.1 degrees in hold at ss_cold, 2026-12-22)
    * - R4
      - Sampled kT/C noise alone is 210 uV at 125 C; with Cc of 0.5 pF the OTA adds 221 uV, which
        leaves 57.6 dB before calibration noise.
      - Stretch row lost, thin margin on SNDR
      - Cc is 1.3 pF or more, so the OTA term is about 136 uV. The model injects each sampled term
-       and the OTA term from .noise, which is 216 uV at ss_hot (flicker and shot noise included).
-     - sndr met (57.50 dB at ss_hot); sndr_stretch missed (pending)
+       and the OTA term from .noise, which is 204 uV at ss_hot (flicker and shot noise included).
+     - sndr met (57.72 dB at ss_hot); sndr_stretch missed (pending)
    * - R5
      - A single calibration round at 125 C leaves alpha 0.14% and beta 0.3% rms, so a noisy model
        differs from the noiseless transistors by 2 LSB in a third of the seeds.
@@ -238,8 +238,14 @@ and the matching row stands in ``signoff/pending``.
        about 58.1 to 58.3 dB, so the stretch row needs the OTA noise from .noise at about 160 uV or
        less.
      - Margin on the stretch row
-     - None. The model takes the OTA term from .noise, 216 uV at ss_hot (doc/model.rst).
-     - sndr met (57.50 dB, model bench at ss_hot, 2026-12-22); sndr_stretch missed (pending)
+     - None. The model takes the OTA term from .noise, 204 uV at ss_hot (doc/model.rst).
+     - sndr met (57.72 dB, model bench at ss_hot, 2026-12-22); sndr_stretch missed (pending)
+   * - G6
+     - The current ratio's sign was flipped and the loads were stand-ins; with the real loads, hold
+       had 48.1 degrees at ss_cold.
+     - Row failure hidden
+     - Ratio corrected and tested; RZ 2.4 kohm, Ch output PMOS 20u.
+     - stability row; test_loop_probe
    * - I1
      - Near alpha 2.1 with comparator offsets of -100 and +100 mV, D at r = 1/2 is 0.089, between
        two roots, and an abort below D = 0.2 ends in CAL_ERR although the root 2.096 is in range.

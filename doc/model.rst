@@ -270,7 +270,11 @@ Results
 
 The figures below come from ``signoff sim`` runs of 2026-12-22 through a configuration that adds
 the model benches to a copy of ``signoff/donacyc.toml``, so that the block runs simulate the
-OTA and the capacitor pair extracted and the other cells from their schematics. The model bench
+OTA and the capacitor pair extracted and the other cells from their schematics. They are on the
+circuit before the OTA's zero resistors went from 1.1 to 2.4 kohm and the Ch output gate's PMOS
+from 16u to 20u. On this circuit the model bench at ss_hot (``signoff sim signoff/donacyc.toml
+model --corner ss_hot``, 2026-12-22) gave 57.72 dB with alpha 1.997788 and beta 1.003016 committed
+after two rounds, and an input-referred noise of 285 uV rms, 204 uV of it from the OTA. The model bench
 ran at ss_hot with ``command = "tclsh scripts/model.tcl"``, and ``make model-spectrum`` and
 ``make model-linearity`` ran at the four corners.
 

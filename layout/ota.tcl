@@ -300,7 +300,7 @@ lappend stubs [list top below AVSS [expr {$last_x + 1.1}] [expr {$resistor_y + $
 # Place the zero resistors with O1 at the top end and Z at the bottom
 foreach {name side o1 z} {RZP -1 O1P ZP RZN 1 O1N ZN} {
     set x [expr {$side * (-$chain_left + 3.0)}]
-    set end [resistor $name 1 4 $x $resistor_y]
+    set end [resistor $name 1 9 $x $resistor_y]
     lappend stubs [list top below $z $x [expr {$resistor_y - $end + 0.1}] 0.2]
     set jog [expr {$x + $side * 1.2}]
     paint_box metal2 [expr {$x - $side * 0.18}] [expr {$resistor_y + $end - 0.18}] [expr {$jog + $side * 0.1}] [expr {$resistor_y + $end + 0.18}]

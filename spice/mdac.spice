@@ -34,10 +34,13 @@ xchn2 chtn chbn cap_cmim w=9.08e-6 l=9.08e-6 m=1
 xchn3 chtn chbn cap_cmim w=9.08e-6 l=9.08e-6 m=1
 xchn4 chtn chbn cap_cmim w=9.08e-6 l=9.08e-6 m=1
 
-* Ch bottom plate on the output, inside the hold loop: 8u/16u keeps the hold phase margin
-* above 60 degrees at ss_cold, where 2u/4u left 40
-xchop chbp OUTP CHO CHOB AVDD AVSS mdac_tg wn=8u wp=16u
-xchon chbn OUTN CHO CHOB AVDD AVSS mdac_tg wn=8u wp=16u
+* Ch bottom plate on the output, inside the hold loop. Near mid-rail at ss_cold the NMOS carries
+* the feedback current, and its width adds hold margin there (with a 1.9 kohm zero resistor 8u gave
+* 61 degrees and 16u 70), but a wider NMOS moves the OTA input common mode further in the first
+* hold when the input common mode is off (16u: 4 mV more at tt, 50 mV low), and a wider PMOS moves
+* it back. 8u with a 20u PMOS keeps that shift as it was; a 24u PMOS costs hold margin at ss_cold.
+xchop chbp OUTP CHO CHOB AVDD AVSS mdac_tg wn=8u wp=20u
+xchon chbn OUTN CHO CHOB AVDD AVSS mdac_tg wn=8u wp=20u
 
 * Ch top plate: to VCMI in p2e (1u, about 1 kohm at 0.3 V), to the summing node in p1
 * (4u, about 300 ohm, since it sits inside the hold loop)

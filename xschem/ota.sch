@@ -77,11 +77,11 @@ C {lab_pin.sym} 1060 290 0 0 {name=l31 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1060 260 0 0 {name=l32 sig_type=std_logic lab=AVDD}
 T {M4P W=90u L=0.5u ng=9} 1100 220 0 0 0.25 0.25 {}
 T {18 bias units, 97 uA at tt; long for output resistance} 1100 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 260 0 0 {name=RZP w=1e-6 l=4e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 260 0 0 {name=RZP w=1e-6 l=9e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 230 0 0 {name=l33 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1560 290 0 0 {name=l34 sig_type=std_logic lab=ZP}
-T {RZP w=1u l=4u (1.1038 kohm)} 1600 220 0 0 0.25 0.25 {}
-T {about 1.1 kohm, zero above the output pole} 1600 240 0 0 0.25 0.25 {}
+T {RZP w=1u l=9u (2.38 kohm)} 1600 220 0 0 0.25 0.25 {}
+T {2.4 kohm, over 1/gm of M2A: a left-half-plane zero near the hold loop crossing} 1600 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 260 0 0 {name=CCP model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 230 0 0 {name=l35 sig_type=std_logic lab=ZP}
 C {lab_pin.sym} 2080 290 0 0 {name=l36 sig_type=std_logic lab=OUTP}
@@ -226,11 +226,11 @@ C {lab_pin.sym} 1060 1590 0 0 {name=l115 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1060 1560 0 0 {name=l116 sig_type=std_logic lab=AVDD}
 T {M4N W=90u L=0.5u ng=9} 1100 1520 0 0 0.25 0.25 {}
 T {18 bias units, 97 uA at tt; long for output resistance} 1100 1540 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1560 1560 0 0 {name=RZN w=1e-6 l=4e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 1560 0 0 {name=RZN w=1e-6 l=9e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1530 0 0 {name=l117 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 1560 1590 0 0 {name=l118 sig_type=std_logic lab=ZN}
-T {RZN w=1u l=4u (1.1038 kohm)} 1600 1520 0 0 0.25 0.25 {}
-T {about 1.1 kohm, zero above the output pole} 1600 1540 0 0 0.25 0.25 {}
+T {RZN w=1u l=9u (2.38 kohm)} 1600 1520 0 0 0.25 0.25 {}
+T {2.4 kohm, over 1/gm of M2A: a left-half-plane zero near the hold loop crossing} 1600 1540 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 1560 0 0 {name=CCN model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1530 0 0 {name=l119 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 2080 1590 0 0 {name=l120 sig_type=std_logic lab=OUTN}

@@ -18,6 +18,9 @@ the hold capacitor Ch forms a pole and zero pair with it inside the loop.
 Fix
 ---
 
-The bench switches are now 8 um NMOS and 16 um PMOS, which gives 83 degrees in hold at ss_cold.
-The OTA was not changed. The MDAC switches in the feedback path (Ch and Cf to the output) need at
-least this conductance at ss_cold, or the margin falls below the specification's 60 degrees.
+The bench's switches were widened to 8 um NMOS and 16 um PMOS, and the MDAC's Ch output gate
+took the same size. The margins in this note, 40 degrees before and 83 after, were read with the
+sign of the current ratio flipped and on stand-in loads (note "OTA hold loop margin read with a
+flipped current ratio and stand-in loads"). The bench now loads the loops with the MDAC itself.
+The Ch output gate is now 8 um NMOS and 20 um PMOS, and with the OTA's 2.4 kohm zero resistor the
+hold margin at ss_cold is 66.1 degrees (``signoff sim`` run of 2026-12-22).

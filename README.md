@@ -13,13 +13,13 @@ DRC and LVS and settles within the specification's 70 ns extracted at every corn
 converter, run the same way, calibrates in two or three rounds, converts its eight DC levels and
 wakes within the specification's limits at all four corners, converts the sine at tt within its
 limit, and meets the alpha row in all ten mismatch samples. CI makes every one of these runs.
-The real-number model, with its parameters from block runs at each corner, reaches 57.5 dB SNDR
+The real-number model, with its parameters from block runs at each corner, reaches 57.7 dB SNDR
 at ss_hot and agrees with the transistors within one code in every converter run. The logic passes its
 self-checking bench around the model and goes through the stock OpenROAD flow with no violation
 and positive slack at the slow and fast corners. The four planted faults of the plan are caught.
 The user guide with the electrical table, pin timing and curves is the datasheet
 (`doc/datasheet.md`). Both sign-off configurations end SIGNOFF PASS in CI. What is still open
-is the project's own: the stretch SNDR row, two design faults of the drawn OTA and four misses at
+is the project's own: the stretch SNDR row, two design faults of the drawn OTA and five misses at
 the crossings of the ranges, each in `signoff/pending`, which CI prints last.
 
 ```
@@ -41,21 +41,21 @@ the crossings of the ranges, each in `signoff/pending`, which CI prints last.
 
 Each figure names the run that made it and says whether it comes from the schematic, the
 extracted layout or the model. The datasheet (`doc/datasheet.md`) gathers them as a user guide. The limits are the specification's, and
-rows marked project are the project's own. The block figures are from `signoff sim
-signoff/donacyc.toml BENCH --corner CORNER` runs of 2026-12-21 on the circuit of this commit,
-one bench at one corner each, with the OTA and the capacitor pair extracted and the other cells
-from their schematics. The clean-clone CI run of de8fe68 (`.ci/run` with no HOME, 2026-12-22,
-which runs `signoff run` on both configurations) printed every one of these figures and those of
-the whole converter again, to the last digit. The drawn core's own settling row is from
-`signoff run signoff/mdac_core.toml` in that CI run.
+rows marked project are the project's own. The settling, stability and sampling gain figures are
+from `signoff sim signoff/donacyc.toml BENCH --corner CORNER` runs of 2026-12-22 on the circuit of
+this commit, one bench at one corner each, with the OTA and the capacitor pair extracted and the
+other cells from their schematics. The drawn core's own settling row is from `signoff run
+signoff/mdac_core.toml` of the same day. The other block figures are from such runs of 2026-12-21
+on the circuit before the OTA's zero resistor and the Ch output gate changed; the clean-clone CI
+run of this commit runs every bench again.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| settling, settle_ns (ns), extracted core | at most 70 | 43.1 | 49.8 | 57.2 | 37.2 | met |
-| settling (mdac_core), settle_ns (ns), extracted core | at most 70 | 43.1 | 49.8 | 57.1 | 37.2 | met |
-| stability, pm_deg (deg) | at least 60 | 89.4 | 89.0 | 83.6 | 91.3 | met |
-| stability_cm, cm_pm_deg (deg) | at least 45 | 108.4 | 111.9 | 110.5 | 106.6 | met |
-| stability_buffer, buffer_pm_deg (deg) | at least 60 | 74.9 | 83.0 | 85.7 | 81.4 | met |
+| settling, settle_ns (ns), extracted core | at most 70 | 50.6 | 64.8 | 66.9 | 39.8 | met |
+| settling (mdac_core), settle_ns (ns), extracted core | at most 70 | 50.6 | 64.8 | 66.9 | 39.8 | met |
+| stability, pm_deg (deg) | at least 60 | 81.7 | 82.2 | 66.1 | 83.2 | met |
+| stability_cm, cm_pm_deg (deg) | at least 45 | 113.9 | 117.2 | 115.8 | 111.0 | met |
+| stability_buffer, buffer_pm_deg (deg) | at least 60 | 75.3 | 83.3 | 86.0 | 81.5 | met |
 | startup, ratio | at least 0.98 | 0.999998 | 0.999999 | 0.999963 | 0.999998 | met |
 | pd_current, idd_ua (uA) | at most 5 at ff_hot | | | | 1.67 | met |
 | logic_reset, unknown outputs | 0 | 0 (Icarus, no corner) | | | | met |
@@ -73,7 +73,7 @@ the whole converter again, to the last digit. The drawn core's own settling row 
 | phase_sample_edge (project), sample_edge_ns (ns) | at least 0.1 | 0.610 | 0.969 | 0.990 | 0.447 | met |
 | decision_window (project), window_ns (ns) | at least 1.5 | 2.41 | 3.70 | 4.01 | 1.73 | met |
 | decision_before_dac (project), dac_margin_ns (ns) | at least 0.5 | 1.86 | 2.81 | 3.12 | 1.32 | met |
-| sampling_gain_mismatch (project), gain_mismatch_pct (%) | at most 0.05 | 0.0021 | 0.0019 | 0.0243 | 0.0074 | met |
+| sampling_gain_mismatch (project), gain_mismatch_pct (%) | at most 0.05 | 0.0018 | 0.0017 | 0.0201 | 0.0068 | met |
 
 The sampling gain bench also prints, for the model, the gain and offset of the first hold from
 VIN and from VCAL. Both operating points come from ngspice's transient fallback, so the settling
@@ -83,15 +83,16 @@ last microsecond before the switch wakes.
 
 | corner | g_in | offset_in (mV) | g_cal | offset_cal (mV) |
 |---|---|---|---|---|
-| tt | 0.999399 | -0.0004 | 0.999378 | -0.0011 |
-| ss_hot | 0.998643 | 0.0228 | 0.998662 | 0.0236 |
-| ss_cold | 0.999680 | 0.0162 | 0.999437 | 0.0013 |
-| ff_hot | 0.997798 | -0.0324 | 0.997724 | -0.0386 |
+| tt | 0.999400 | 0.0003 | 0.999382 | -0.0008 |
+| ss_hot | 0.998645 | 0.0227 | 0.998662 | 0.0233 |
+| ss_cold | 0.999688 | 0.0174 | 0.999487 | 0.0047 |
+| ff_hot | 0.997790 | -0.0309 | 0.997722 | -0.0372 |
 
-The whole-converter rows are from `signoff sim` runs of 2026-12-21 on the circuit of this
-commit, the OTA and the capacitor pair extracted: the converter bench at every corner and the
-sine bench at tt, five runs side by side, then the calibration-only bench in its ten mismatch
-samples at tt, eight at a time.
+The whole-converter rows are from `signoff sim` runs of 2026-12-21 on the circuit before the
+OTA's zero resistor and the Ch output gate changed, the OTA and the capacitor pair extracted: the
+converter bench at every corner and the sine bench at tt, five runs side by side, then the
+calibration-only bench in its ten mismatch samples at tt, eight at a time. The clean-clone CI run
+of this commit runs them again on this circuit.
 
 | whole-converter row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -131,19 +132,20 @@ the transistors, after its own block runs.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| sndr, model.sndr_db (dB) | at least 56 at ss_hot | 57.50 | `signoff sim ... model --corner ss_hot`, 2026-12-22, model | met |
-| sndr_stretch (dB) | at least 58 at ss_hot (stretch) | 57.50 | the same run | missed, pending |
-| model_agreement, converter.model_agreement_lsb (LSB) | at most 1 at every corner | 1, 0, 0 and 1 at tt, ss_hot, ss_cold and ff_hot | clean-clone CI run of d416c6c, model and extracted core | met |
+| sndr, model.sndr_db (dB) | at least 56 at ss_hot | 57.72 | `signoff sim ... model --corner ss_hot`, 2026-12-22, model, circuit of this commit | met |
+| sndr_stretch (dB) | at least 58 at ss_hot (stretch) | 57.72 | the same run | missed, pending |
+| model_agreement, converter.model_agreement_lsb (LSB) | at most 1 at every corner | 1, 0, 0 and 1 at tt, ss_hot, ss_cold and ff_hot | clean-clone CI run of d416c6c, model and extracted core, circuit before the zero resistor and the Ch output gate changed | met |
 | logic_bench, logic.failures | 0 | 0 of 584 checks | `make logic-bench`, 2026-12-22, Icarus | met |
 | flow_routing, flow.route_violations | 0 | 0 | `tclsh scripts/flow.tcl`, 2026-12-22 | met |
 | flow_setup, flow.setup_slack_ns (ns) | at least 0 | 63.04 (slow), 65.20 (fast) | the same run | met |
 | flow_hold, flow.hold_slack_ns (ns) | at least 0 | 0.310 (slow), 0.100 (fast) | the same run | met |
 
-The model's input-referred noise at ss_hot is 294 uV rms, 216 uV of it from the OTA, against
-the plan's budget of 250 uV, which is why the stretch row is missed. `make model-spectrum` and
-`make model-linearity` run the long records at every corner (2026-12-22): SNDR 57.84, 57.59,
-58.65 and 56.82 dB at tt, ss_hot, ss_cold and ff_hot over 16384 points, and INL within 0.32 LSB
-and DNL within 0.41 LSB over every code from a 131072-point ramp, with no missing code.
+The model's input-referred noise at ss_hot is 285 uV rms, 204 uV of it from the OTA (model bench
+of 2026-12-22 on this circuit), against the plan's budget of 250 uV, which is why the stretch row
+is missed. `make model-spectrum` and `make model-linearity` ran the long records at every corner
+on 2026-12-22, on the circuit before the zero resistor and the Ch output gate changed: SNDR 57.84,
+57.59, 58.65 and 56.82 dB at tt, ss_hot, ss_cold and ff_hot over 16384 points, and INL within
+0.32 LSB and DNL within 0.41 LSB over every code from a 131072-point ramp, with no missing code.
 
 The logic bench (`tests/logic/donacyc_logic_bench_tb.sv`) drives the model through every row of
 the interlock table, saturation at both ends, CAL_AVG 0 to 7 and a sweep of the loop gain and
@@ -166,23 +168,25 @@ against 998), where both lie near a rounding edge, and agree on the other six le
 ![OTA layout](doc/img/ota_layout.png) ![capacitor pair layout](doc/img/mdac_cap_layout.png)
 
 The OTA (18,812 um2) and the capacitor pair (7,113 um2, areas from signoff's LVS) are drawn by
-`layout/ota.tcl` and `layout/mdac_cap.tcl` in Magic. `signoff run signoff/mdac_core.toml` in
-the CI run of de8fe68 ended SIGNOFF PASS: no DRC error in the kit's deck, LVS matched (54 devices in the
-OTA, 16 in the pair), the planted missing via was caught by LVS, and the settling figures above
-are from the extracted cells. Extraction adds 70.8 fF at each OTA output, 6.1 and 6.4 fF at the
-OTA inputs and 30.9 fF at each capacitor top plate (718 fF of wiring in the OTA, 203 fF in the
-pair). `signoff/donacyc.toml` simulates both cells extracted too. See `doc/layout.rst` for the
+`layout/ota.tcl` and `layout/mdac_cap.tcl` in Magic. `signoff run signoff/mdac_core.toml` of
+2026-12-22 on this circuit ended SIGNOFF PASS: no DRC error in the kit's deck, LVS matched, the
+planted missing via was caught by LVS, and the settling figures above are from the extracted
+cells, with 720 fF of wiring in the OTA and 203 fF in the pair. In the CI run of de8fe68, before
+the zero resistors were lengthened, LVS matched 54 devices in the OTA and 16 in the pair, and
+extraction added 70.8 fF at each OTA output, 6.1 and 6.4 fF at the OTA inputs and 30.9 fF at each
+capacitor top plate. `signoff/donacyc.toml` simulates both cells extracted too. See `doc/layout.rst` for the
 floor plans.
 
 ### Crossings
 
-Each block's shortest bench ran once outside CI (`make crossings`, 2026-12-21, on the circuit of
+Each block's shortest bench ran once outside CI (`make crossings`, 2026-12-22, on the circuit of
 this commit) at the crossings of the ranges: fast and hot at 1.08 V, slow and cold with the
 passives at bcs, fast and hot at 1.32 V with the passives at wcs, and the input common mode 50 mV
 above and below mid-supply. The table and its runs are in `doc/crossings.rst`. Every row of the
-blocks holds there but one: at 1.32 V, 125 C with the passives at wcs the VCMO buffer stops
-regulating in warm-up, so the stability bench stops. Against the plan's budgets, the OTA gain
-falls to 51 dB at the fast corners, the OTA input common mode moves by up to 66.7 mV in the first
+blocks holds there but two: at 1.32 V, 125 C with the passives at wcs the VCMO buffer stops
+regulating in warm-up, so the stability bench stops, and at 1.08 V, -40 C with the passives at
+bcs the OTA's hold loop has 59.2 degrees of phase margin against the stability row's 60. Against the plan's budgets, the OTA gain
+falls to 51 dB at the fast corners, the OTA input common mode moves by up to 66.1 mV in the first
 hold when the input common mode is 50 mV low (budget 45 mV), and VCMI reaches 0.371 V at 1.32 V
 (budget 0.35 V). Each of these stands in `signoff/pending`.
 

@@ -134,14 +134,14 @@ comparators' decision window from the half period, so keep the duty cycle at 50%
 |---|---|---|
 | AVDD, DVDD | 1.08 to 1.32 V, equal | specification; every bench runs at its corner's supply |
 | input full scale | +-0.5 V differential | VREFP - VREFN = 0.5 V |
-| input common mode | AVDD/2 +- 50 mV | `make crossings` of 2026-12-21 (`doc/crossings.rst`) |
+| input common mode | AVDD/2 +- 50 mV | `make crossings` of 2026-12-22 (`doc/crossings.rst`) |
 | input load | Ch, 0.5 pF per side drawn (550 fF with its wiring), behind the bootstrapped switch for the 333 ns sample cycle of each conversion | the model's MDAC block run at ss_hot, 2026-12-22 |
 | VREF charge | up to 0.28 pC per side in each decision cycle (Cs of 557 fF moved by up to 0.5 V), 11 cycles a conversion | estimate from the capacitor values of the same run, not simulated |
 | VCAL charge | up to 0.17 pC per side in each calibration sample cycle (Ch of 550 fF moved by up to 0.3 V), 3 x 2^CAL_AVG cycles a calibration | estimate from the capacitor values of the same run, not simulated |
 
 The crossings ran the first hold with the input common mode 50 mV above and below mid-supply
 (the sampling_cm bench at tt and ss_cold). With the common mode 50 mV low, the OTA's input common
-mode moved by up to 66.7 mV at ss_cold, more than the design's 45 mV budget, and this stands open
+mode moved by up to 66.1 mV at ss_cold, more than the design's 45 mV budget, and this stands open
 in `signoff/pending`. Keep the common mode within +-50 mV of AVDD/2.
 
 ## Electrical characteristics
@@ -153,8 +153,12 @@ corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) an
 125 C). Minimum and maximum are over these corners.
 
 Runs: CI is the clean-clone CI run of b25674f (2026-12-22), which ran every bench at every
-corner on the circuit that this datasheet describes; the model runs are `signoff sim` runs and
-make targets of 2026-12-22; the flow is `tclsh scripts/flow.tcl` of 2026-12-22.
+corner on the circuit before the OTA's zero resistors went from 1.1 to 2.4 kohm and the Ch output
+gate's PMOS from 16u to 20u. The settling row is from `signoff sim` and `signoff run
+signoff/mdac_core.toml` runs of 2026-12-22 on this circuit, and the clean-clone CI run of this
+commit runs every bench again. The model runs are `signoff sim` runs and make targets of
+2026-12-22 on the circuit before that change, except the model bench's SNDR, which is on this
+circuit; the flow is `tclsh scripts/flow.tcl` of 2026-12-22.
 
 | parameter | condition | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|---|
@@ -166,14 +170,14 @@ make targets of 2026-12-22; the flow is `tclsh scripts/flow.tcl` of 2026-12-22.
 | DNL, every code | the same | 0.32 | 0.36 | 0.41 | LSB | model, the same |
 | missing codes | the same | | 0 | | | model, the same |
 | SNDR | -1 dBFS, 116.75 kHz, 16384 points, CAL_AVG 4 | 56.82 (ff_hot) | 57.84 | 58.65 (ss_cold) | dB | model, `make model-spectrum` |
-| SNDR, model bench | -1 dBFS, 116.76 kHz, 4096 points, ss_hot only | 57.50 | | | dB | model, `signoff sim ... model --corner ss_hot` |
+| SNDR, model bench | -1 dBFS, 116.76 kHz, 4096 points, ss_hot only | 57.72 | | | dB | model, `signoff sim ... model --corner ss_hot` |
 | SFDR | as SNDR, 16384 points | 80.1 | 80.1 | 81.5 | dB | model, `make model-spectrum` |
 | ENOB | the same | 9.15 | 9.32 | 9.45 | bit | model, the same |
 | input-referred noise | estimate from .noise and kT/C | 219 (ss_cold) | 278 | 342 (ff_hot) | uV rms | model block runs, the same |
 | sine fit error | -1 dBFS tone, 8 samples | | 0.273 | | LSB | extracted core, CI (tt only) |
 | alpha against the direct residue bench | | 0.0020 | 0.0020 | 0.0206 | % | extracted core, CI |
 | alpha, 10 mismatch samples | tt | 0.0010 | | 0.0292 | % | extracted core, CI |
-| OTA settling to 0.05% | 0.5 V step, flip-around | 37.2 | 43.1 | 57.2 | ns | extracted core, CI |
+| OTA settling to 0.05% | 0.5 V step, flip-around | 39.8 | 50.6 | 66.9 | ns | extracted core, `signoff sim` and mdac_core runs of 2026-12-22 |
 | wake | PD release to the first code within 1 LSB | 5.634 | 5.634 | 5.634 | us | extracted core, CI |
 | analog active power | CLK 3 MHz, AVDD and DVDD of the core | | 0.430 | | mW | extracted core, CI (sine run, tt only) |
 | logic power | CLK 3 MHz, activity of the logic bench | | 0.229 | | mW | flow, typical corner only |
