@@ -38,7 +38,8 @@ xchn4 chtn chbn cap_cmim w=9.08e-6 l=9.08e-6 m=1
 * the feedback current, and its width adds hold margin there (with a 1.9 kohm zero resistor 8u gave
 * 61 degrees and 16u 70), but a wider NMOS moves the OTA input common mode further in the first
 * hold when the input common mode is off (16u: 4 mV more at tt, 50 mV low), and a wider PMOS moves
-* it back. 8u with a 20u PMOS keeps that shift as it was; a 24u PMOS costs hold margin at ss_cold.
+* it back. 8u with a 20u PMOS keeps that shift as it was. The PMOS costs hold margin at ss_cold
+* above 16u (with a 2.1 kohm zero resistor: 16u 64.9, 20u 62.4, 24u 61.6 degrees).
 xchop chbp OUTP CHO CHOB AVDD AVSS mdac_tg wn=8u wp=20u
 xchon chbn OUTN CHO CHOB AVDD AVSS mdac_tg wn=8u wp=20u
 

@@ -62,8 +62,9 @@ The circuit
 
 The OTA's compensation and the Ch output gate had been sized against the inflated margins:
 
-- **The zero resistor RZ** (1.1 kohm) sat near 1/gm of the second stage, so the Miller zero was
-  far out and added no phase at the hold crossing.
+- **The zero resistor RZ** (1.1 kohm) left the Miller zero where it gave the hold loop little
+  phase: lengthening it alone raised the hold margin at ss_cold by 9 to 24 degrees (attempts
+  below).
 - **The Ch output gate's 8u NMOS** carries the feedback current near mid-rail at ss_cold, where
   both halves are barely on. It costs about 8 degrees there and none at tt.
 
@@ -179,8 +180,9 @@ copies hold the four differential copies (stability) or the whole settling deck 
      - 50.6
      - 47.2
 
-A larger RZ lowers the zero. The closed loop then gets a pole near it, and the 0.5 V step of
-D = +1 settles more slowly. A wider PMOS in the Ch output gate adds a tail of about 25 ns to the
+A larger RZ slows the 0.5 V step of D = +1: its error falls with a time constant of about 7 ns
+at 8u, against about 4 ns at 4u (settling records at ss_cold), as expected of a closed-loop
+pole that the lower zero pulls down. A wider PMOS in the Ch output gate adds a tail of about 25 ns to the
 D = 0 step at ss_cold at 32u, and costs hold margin there from 20u on. A wider NMOS gives hold
 margin at ss_cold but moves the OTA input common mode further in the first hold when the input
 common mode is 50 mV low (the miss crossing_input_cm), and a wider PMOS moves it back. RZ 7u with
@@ -190,6 +192,17 @@ within 67 ns and the shift at 47.2 mV (66.1 mV at ss_cold, 66.7 before).
 
 The shift figures are from scratch copies of the sampling_cm run folders of ``make crossings`` at
 tt_cm_low and ss_cold_cm_low, on the schematic OTA with its RZ edited.
+
+Two more failures of this session, each mended before the commit:
+
+- **The operating point at tt.** On the final circuit the bench's operating point at tt failed
+  the direct solve, gmin stepping and source stepping, and its transient fallback had not ended
+  after 20 minutes. Cause: the default limit of 100 Newton iterations a step with eleven copies of
+  the core's loads. Fix: ``itl1=1000`` in the bench, with which gmin stepping finished within 2
+  minutes; the figures at ss_cold, ss_hot and ff_hot were the same with and without it.
+- **The start-up bench lost its gate.** Taking the stand-in loads out of ``benches/parts.sp`` also
+  took the transmission gate that ``benches/startup.sp`` uses, and its first crossing run stopped
+  with "unknown subckt". The gate is back in ``benches/parts.sp``.
 
 At the crossing of the slow process at -40 C with the passives at bcs the hold loop has 59.2
 degrees on the schematic OTA (``make crossings`` of 2026-12-22), which stays open in

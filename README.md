@@ -185,8 +185,8 @@ passives at bcs, fast and hot at 1.32 V with the passives at wcs, and the input 
 above and below mid-supply. The table and its runs are in `doc/crossings.rst`. Every row of the
 blocks holds there but two: at 1.32 V, 125 C with the passives at wcs the VCMO buffer stops
 regulating in warm-up, so the stability bench stops, and at 1.08 V, -40 C with the passives at
-bcs the OTA's hold loop has 59.2 degrees of phase margin against the stability row's 60. Against the plan's budgets, the OTA gain
-falls to 51 dB at the fast corners, the OTA input common mode moves by up to 66.1 mV in the first
+bcs the OTA's hold loop has 59.2 degrees of phase margin against the stability row's 60. Against
+the plan's budgets, the OTA gain falls to 51 dB at the fast corners, the OTA input common mode moves by up to 66.1 mV in the first
 hold when the input common mode is 50 mV low (budget 45 mV), and VCMI reaches 0.371 V at 1.32 V
 (budget 0.35 V). Each of these stands in `signoff/pending`.
 
